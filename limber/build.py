@@ -4,6 +4,7 @@
     python3 -m limber.build pcells               build/pcells (.mag and schematics)
     python3 -m limber.build site                 build/lef/limber_site.lef
     python3 -m limber.build bench                benches/pcell_fets.sp
+    python3 -m limber.build drc CELL ...         Magic's full-rule count, while a generator is written
 """
 
 import sys
@@ -73,6 +74,13 @@ def main(argv):
         print(f"built {len(build_pcells())} PCell sweep points")
     elif what == "site":
         print(f"wrote {build_site()}")
+    elif what == "drc":
+        for name in rest:
+            build_cell(name)
+            count, reasons = magic.drc_count(name, BUILD / "mag", cwd=BUILD / "run" / "drc" / name)
+            print(f"{name}: {count} Magic DRC errors")
+            for reason in reasons:
+                print(f"  {reason}")
     elif what == "bench":
         path = Path(rest[0] if rest else "benches/pcell_fets.sp")
         path.write_text(sweep.bench_deck())

@@ -41,6 +41,8 @@ class Layout:
     rects: dict = field(default_factory=dict)
     labels: list = field(default_factory=list)
     properties: dict = field(default_factory=dict)
+    width: int = 0                  # cell width on the site grid, 0 for a PCell
+    implants: list = field(default_factory=list)    # GDS bands, (implant, y0, y1)
 
     def rect(self, layer, x0, y0, x1, y1):
         if layer not in LAYERS:

@@ -10,63 +10,10 @@ from pathlib import Path
 
 GRID = 5
 
-# TEMPLATE
-CELL_HEIGHT = 2380                  # 7 met1 pitches
-SITE_NAME = "limber_site"
-SITE_WIDTH = 460
-SITE_SYMMETRY = "Y"
-RAIL_WIDTH = 340                    # met1, centred on y = 0 and y = CELL_HEIGHT
-LI_RAIL_WIDTH = 170                 # li1 under each met1 rail, joined by mcon
-
-TRACK_Y_OFFSET = 170                # met1 tracks
-TRACK_Y_PITCH = 340
-TRACK_X_OFFSET = 230                # li1 and met2 tracks
-TRACK_X_PITCH = 460
-PIN_Y_FIRST = 510
-PIN_Y_LAST = 1870
-
-# The middle of the cell leaves 0.36 um between the widest nfet and the n-well
-# and 0.235 um of n-well over the widest pfet, with the poly contact band between.
-WELL_EDGE = 1190
-
-# Implant bands, which Magic cannot paint and limber.implants adds to the GDS. A
-# logic cell's nsdm and psdm stop at its widest diffusion plus psdm.5a, and a tap
-# cell's opposite implants stop nsdm.1 (psdm.1) short of them, so the corners
-# where the two kinds of cell meet keep 0.38 um. Every cell edge carries nsdm
-# at VGND and psdm at VPWR, half of that width on each side.
-IMPLANT_SPACE = 380                 # nsdm.1, psdm.1
-IMPLANT_ENCLOSURE = 125             # nsdm.5a, psdm.5a
-EDGE_IMPLANT = IMPLANT_SPACE // 2
-
-POLY_BAND_Y = 1105                  # centre of the poly contact band between n and p
-EDGE_KEEPOUT_DIFF = 135             # half of difftap.3, for a flipped neighbour
-EDGE_KEEPOUT_POLY = 105             # half of poly.2
-
-FET_MIN_W = 420                     # nfet_01v8 has no model bin under 0.42 um
-NFET_BOTTOM = 235                   # poly end cap (poly.8) above the poly keep-out
-NFET_MAX_W = 595                    # up to POLY_BAND_Y less licon.14 and half a poly contact
-PFET_TOP = CELL_HEIGHT - NFET_BOTTOM
-PFET_MAX_W = 720                    # down to POLY_BAND_Y plus licon.9 and half a poly contact
-
-SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
-DEVICES = {                         # model name: Magic device type
-    "nfet_01v8": "scnfet",
-    "pfet_01v8": "scpfet",
-    "pfet_01v8_hvt": "scpfethvt",
-}
-LEAKAGE_SWAP = {"pfet_01v8": "pfet_01v8_hvt"}   # second build, for 125 C
-
-# SKY130A RULES USED BY THE PCELLS
-L_MIN = 150                         # poly.1a
-L_MAX = 1000                        # longest gate the sweep and cells draw
-W_MAX_PCELL = 1650                  # widest finger whose RC-extracted drive met fet_drive (pcells run)
-FINGERS_MAX = 16
-DIFF_WIDTH = 150                    # difftap.1
+# SKY130A RULES
 DIFF_SPACE = 270                    # difftap.3
-POLY_WIDTH = 150                    # poly.1a
 POLY_SPACE = 210                    # poly.2
 POLY_ENDCAP = 130                   # poly.8
-POLY_DIFF_SPACE = 75                # poly.4
 SD_EXTENSION = 250                  # poly.7
 LICON = 170                         # licon.1
 LICON_SPACE = 170                   # licon.2
@@ -77,7 +24,7 @@ LICON_POLY_ENCLOSURE = 50           # licon.8
 LICON_POLY_ENCLOSURE_END = 80       # licon.8a
 POLYCONT_DIFF_SPACE = 190           # licon.14
 POLYCONT_PDIFF_SPACE = 235          # licon.9 with psdm.5a
-UNCONTACTED_GATE_SPACE = 270        # series gates that share uncontacted diffusion
+UNCONTACTED_GATE_SPACE = 270        # series gates on uncontacted diffusion, as in the kit's stacks
 LI_WIDTH = 170                      # li.1
 LI_SPACE = 170                      # li.3
 LI_ENCLOSURE_END = 80               # li.5
@@ -91,18 +38,66 @@ VIA1 = 150                          # via.1a
 VIA1_SPACE = 170                    # via.2
 VIA1_M1_ENCLOSURE = 55              # via.4a
 VIA1_M1_ENCLOSURE_END = 85          # via.5a
-M2_WIDTH = 140                      # m2.1
-M2_SPACE = 140                      # m2.2
 M2_ENCLOSURE = 55                   # m2.4
 M2_ENCLOSURE_END = 85               # m2.5
 NWELL_WIDTH = 840                   # nwell.1
 NWELL_PDIFF_ENCLOSURE = 180         # diff/tap.8
 NWELL_NDIFF_SPACE = 340             # diff/tap.9
 NWELL_TAP_ENCLOSURE = 180           # diff/tap.10
-TAP_DIFF_SPACE = 130                # diff/tap.11 and .12 for a tap beside diffusion
+IMPLANT_SPACE = 380                 # nsdm.1, psdm.1
+IMPLANT_ENCLOSURE = 125             # nsdm.5a, psdm.5a
+
+# PCELL RANGE
+L_MIN = 150                         # poly.1a
+L_MAX = 1000                        # longest gate the sweep and cells draw
+W_MAX_PCELL = 1650                  # widest finger whose RC-extracted drive met fet_drive (pcells run)
+FINGERS_MAX = 16
 GUARD_WIDTH_MIN = 290               # a tap strip that holds one licon with its enclosure
 
+# TEMPLATE
+CELL_HEIGHT = 2380                  # 7 met1 pitches
+SITE_NAME = "limber_site"
+SITE_WIDTH = 460
+SITE_SYMMETRY = "Y"
+RAIL_WIDTH = 340                    # met1, centred on y = 0 and y = CELL_HEIGHT
+LI_RAIL_WIDTH = 170                 # li1 under each met1 rail, joined by mcon
+
+TRACK_Y_OFFSET = 170                # met1 tracks
+TRACK_Y_PITCH = 340
+TRACK_X_OFFSET = 230                # li1 and met2 tracks
+TRACK_X_PITCH = 460
+PIN_Y_FIRST = TRACK_Y_OFFSET + TRACK_Y_PITCH
+PIN_Y_LAST = CELL_HEIGHT - PIN_Y_FIRST
+
+# The middle of the cell leaves 0.36 um between the widest nfet and the n-well
+# and 0.235 um of n-well over the widest pfet, with the poly contact band between.
+WELL_EDGE = 1190
+
+POLY_BAND_Y = 1105                  # centre of the poly contact band between n and p
+EDGE_KEEPOUT_DIFF = DIFF_SPACE // 2     # for a flipped or side-by-side neighbour
+EDGE_KEEPOUT_POLY = POLY_SPACE // 2
+
+FET_MIN_W = 420                     # nfet_01v8 has no model bin under 0.42 um
+NFET_BOTTOM = EDGE_KEEPOUT_POLY + POLY_ENDCAP
+NFET_MAX_W = POLY_BAND_Y - POLYCONT_DIFF_SPACE - LICON // 2 - NFET_BOTTOM
+PFET_TOP = CELL_HEIGHT - NFET_BOTTOM
+PFET_MAX_W = PFET_TOP - (POLY_BAND_Y + POLYCONT_PDIFF_SPACE + LICON // 2)
+
+SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
+DEVICES = {                         # model name: Magic device type
+    "nfet_01v8": "scnfet",
+    "pfet_01v8": "scpfet",
+    "pfet_01v8_hvt": "scpfethvt",
+}
+LEAKAGE_SWAP = {"pfet_01v8": "pfet_01v8_hvt"}   # second build, for 125 C
+
 # IMPLANT BANDS
+# Magic cannot paint implants, so limber.implants adds these bands to the GDS.
+# A logic cell's nsdm and psdm stop at its widest diffusion plus the enclosure,
+# and a tap cell's opposite implants stop 0.38 um short of them, so the corners
+# where the two kinds of cell meet keep nsdm.1 and psdm.1. Every cell edge
+# carries nsdm at VGND and psdm at VPWR, half of that width on each side.
+EDGE_IMPLANT = IMPLANT_SPACE // 2
 LOGIC_NSDM_TOP = NFET_BOTTOM + NFET_MAX_W + IMPLANT_ENCLOSURE
 LOGIC_PSDM_BOTTOM = PFET_TOP - PFET_MAX_W - IMPLANT_ENCLOSURE
 TAP_PSDM_TOP = LOGIC_PSDM_BOTTOM - IMPLANT_SPACE
@@ -186,6 +181,12 @@ def check_template():
         problems.append("widest pfet not enclosed by the n-well")
     if min(NFET_MAX_W, PFET_MAX_W) < FET_MIN_W:
         problems.append("largest finger under the smallest width")
+    if LICON_DIFF_ENCLOSURE + LICON + LICON_GATE_SPACE < SD_EXTENSION:
+        problems.append("an outer source or drain strip is shorter than poly.7")
+    if LICON + 2 * LICON_GATE_SPACE < UNCONTACTED_GATE_SPACE:
+        problems.append("a shared strip is narrower than the uncontacted gate space")
+    if PTAP_TOP <= PTAP_BOTTOM or NTAP_TOP <= NTAP_BOTTOM:
+        problems.append("no room for a tap between the implant bands")
     for name, value in globals().items():
         if name in ("GRID", "FINGERS_MAX"):
             continue

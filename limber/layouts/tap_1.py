@@ -26,5 +26,8 @@ def build():
     li = n["li"]
     cell.rect("locali", x + li[0], n_y + li[1], x + li[2], r.CELL_HEIGHT)
 
+    if r.PTAP_BOTTOM + p["height"] > r.PTAP_TOP or n_y < r.NTAP_BOTTOM:
+        raise template.TemplateError(f"{NAME}: a tap leaves its implant band")
+
     template.supply_labels(cell, 1)
     return cell

@@ -1,0 +1,115 @@
+Cell template
+=============
+
+Every limber cell is 2.38 um high, seven met1 pitches, and a whole number of
+0.46 um sites wide (``limber_site``, symmetry Y). The template does not abut
+the kit's cells. The numbers live once, in the rule table ``limber/rules.py``,
+and every generator reads them from there.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Power rails
+     - met1, 0.34 um wide, centred on y = 0 (VGND) and y = 2.38 um (VPWR), with an
+       li1 rail under each joined by one mcon on every li1 track
+   * - Signal pins
+     - li1, one li1 width square centred on a track crossing: y = 0.17 + 0.34k
+       (0.51 to 1.87 um) and x = 0.23 + 0.46k
+   * - Supplies
+     - VPWR, VGND, VPB (n-well) and VNB (p-well label), as in the kit
+   * - Taps
+     - row cells are tapless, and ``limber_tap_1`` ties the wells within the
+       latch-up distance that ``rules.latchup_distance()`` reads from Magic's
+       tech file (15 um, LU.2 and LU.3)
+
+Device rows
+-----------
+
+The n-well edge is at y = 1.19 um in every cell. The nfets sit between
+y = 0.235 um and 0.83 um, the pfets between 1.425 um and 2.145 um, so one finger
+is at most 0.595 um (n) or 0.72 um (p) wide. The poly contact band is centred
+on y = 1.105 um between them. Every nfet is 0.42 um or wider, because Magic
+extracts scnfet as ``sky130_fd_pr__nfet_01v8``, which has no model bin under
+0.42 um.
+
+Diffusion keeps 0.135 um and poly 0.105 um from every cell edge, half of
+difftap.3 and poly.2, so that a flipped or side-by-side neighbour stays legal.
+
+Implants
+--------
+
+Magic grows nsdm and psdm 0.125 um past each diffusion and cannot paint them
+directly. In our first abutment run the grown implants of neighbouring cells
+came closer than nsdm.1 and psdm.1 allow (0.38 um), so the implants do not
+simply meet at the well edge. After Magic writes a cell's GDS,
+``limber/implants.py`` adds the bands that the template declares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - nsdm
+     - psdm
+   * - logic
+     - from the VGND edge to 0.955 um
+     - from 1.30 um to the VPWR edge
+   * - tap
+     - a 0.19 um strip at the VGND edge, and from 1.335 um to 2.19 um
+     - from 0.19 um to 0.92 um, and a 0.19 um strip at the VPWR edge
+
+Every cell edge thus carries nsdm at VGND and psdm at VPWR, and the corner
+where a tap cell meets a logic cell keeps 0.38 um between like implants. The
+bands reach 0.19 um past the top and bottom edges, where they merge with the
+flipped neighbour's. Any implant that Magic draws outside its band stops the
+build. Signoff judges this GDS (``layout = "build/gds/{cell}.gds"``).
+
+Tap cell
+--------
+
+``limber_tap_1`` is three sites wide. The tap's p-implant must stay inside its
+0.73 um band, which holds one row of contacts, and the kit's extraction values
+put 0.84 kohm on each p-tap contact in the worst variant. Three contacts in
+parallel keep the tie well under the 500 ohm of the tap_tie row.
+
+PCells
+------
+
+The fingered FET, taps, guard ring and via stacks are signed off alone by
+``signoff run signoff/pcells.toml`` over 18 sweep points. Two limits of the
+FET come from that run rather than from the DRC manual:
+
+- Source and drain contacts keep 0.055 um from the gate, the value outside
+  areaid.standardc, because a cell that holds only pfets gets no standard-cell
+  marker in the GDS that Magic writes.
+- A finger is at most 1.65 um wide. With Magic's RC extraction, wider single
+  fingers lost more than 10% of their saturation current (fet_drive) because
+  the extracted source and drain resistance grows along the finger, and pfet
+  sources shared by two fingers pass twice the current through one contact
+  column.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area (um2)
+     - Devices
+   * - limber_inv_1
+     - 3
+     - 3.2844
+     - nfet 0.52/0.15, pfet 0.72/0.15
+   * - limber_tap_1
+     - 3
+     - 3.2844
+     - three p-tap and three n-tap contacts
+
+The areas are the figures of ``signoff run signoff/limber.toml``. The kit's
+``sky130_fd_sc_hd__inv_1`` is 3.7536 um2, the area goal of limber_inv_1.

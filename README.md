@@ -52,4 +52,4 @@ while that list holds a row.
 | `benches/` | ngspice benches that signoff runs |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/` and `fixtures/` |
-| `doc/` | design review and CI budget |
+| `doc/` | template, design review and CI budget |

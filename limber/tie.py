@@ -28,7 +28,10 @@ def extraction_values(tech):
     if not start:
         raise TieError(f"{path} has no extract section")
     section = text[start.end():]
-    section = section[:re.search(r"^end\s*$", section, re.M).end()]
+    end = re.search(r"^end\s*$", section, re.M)
+    if not end:
+        raise TieError(f"{path}: the extract section has no end")
+    section = section[:end.start()]
     values = {}
     for types, value in re.findall(r"^\s*contact\s+(\S+)\s+(\d+)\s*$", section, re.M):
         for name in types.split(","):

@@ -28,7 +28,7 @@ def region(path, layer):
 
 def test_bands_added(tmp_path):
     path = write_gds(tmp_path / "demo.gds", [(NSDM, (0, 0, WIDTH, 900))])
-    bands = template.implant_bands("logic", WIDTH)
+    bands = template.implant_bands("logic")
     implants.add_bands(path, "demo", WIDTH, bands)
     for name, layer in implants.LAYERS.items():
         expected = kdb.Region([kdb.Box(0, y0, WIDTH, y1) for kind, y0, y1 in bands if kind == name])
@@ -38,19 +38,19 @@ def test_bands_added(tmp_path):
 def test_nsdm_outside_band(tmp_path):
     path = write_gds(tmp_path / "demo.gds", [(NSDM, (0, 1500, WIDTH, 1600))])
     with pytest.raises(implants.ImplantError, match="nsdm .* outside its bands"):
-        implants.add_bands(path, "demo", WIDTH, template.implant_bands("logic", WIDTH))
+        implants.add_bands(path, "demo", WIDTH, template.implant_bands("logic"))
 
 
 def test_psdm_in_nsdm_band(tmp_path):
     path = write_gds(tmp_path / "demo.gds", [(PSDM, (0, 0, WIDTH, 900))])
     with pytest.raises(implants.ImplantError, match="psdm"):
-        implants.add_bands(path, "demo", WIDTH, template.implant_bands("logic", WIDTH))
+        implants.add_bands(path, "demo", WIDTH, template.implant_bands("logic"))
 
 
 def test_missing_cell(tmp_path):
     path = write_gds(tmp_path / "demo.gds", [(NSDM, (0, 0, WIDTH, 900))])
     with pytest.raises(implants.ImplantError, match="no cell absent"):
-        implants.add_bands(path, "absent", WIDTH, template.implant_bands("logic", WIDTH))
+        implants.add_bands(path, "absent", WIDTH, template.implant_bands("logic"))
 
 
 def test_unknown_implant(tmp_path):

@@ -31,21 +31,21 @@ def test_frame_refuses_sites(sites):
 
 # IMPLANT BANDS
 def test_logic_bands():
-    assert template.implant_bands("logic", 460) == [
+    assert template.implant_bands("logic") == [
         ("nsdm", -190, rules.LOGIC_NSDM_TOP), ("psdm", rules.LOGIC_PSDM_BOTTOM, 2570)]
 
 
 def test_tap_bands_alternate():
-    bands = template.implant_bands("tap", 460)
+    bands = template.implant_bands("tap")
     assert [kind for kind, _, _ in bands] == ["nsdm", "psdm", "nsdm", "psdm"]
     assert all(y0 < y1 for _, y0, y1 in bands)
     assert bands[0][1] == -rules.EDGE_IMPLANT and bands[-1][2] == rules.CELL_HEIGHT + rules.EDGE_IMPLANT
 
 
 def test_no_bands_and_unknown_kind():
-    assert template.implant_bands("none", 460) == []
+    assert template.implant_bands("none") == []
     with pytest.raises(template.TemplateError, match="unknown cell kind"):
-        template.implant_bands("filler", 460)
+        template.implant_bands("filler")
 
 
 # PINS

@@ -97,6 +97,13 @@ def test_tech_without_extract_section_fails(tmp_path):
         tie.extraction_values(path)
 
 
+def test_extract_section_without_end_fails(tmp_path):
+    path = tmp_path / "x.tech"
+    path.write_text("extract\n contact ndc,nsc 1000\n contact pdc,psc 1000\n contact mcon 1\n")
+    with pytest.raises(tie.TieError):
+        tie.extraction_values(path)
+
+
 def test_tap_without_cuts_or_mcons_fails(tmp_path):
     tech = fake_tech(tmp_path)
     with pytest.raises(tie.TieError):

@@ -10,7 +10,7 @@ class TemplateError(ValueError):
     pass
 
 
-def implant_bands(kind, width):
+def implant_bands(kind):
     """(GDS implant, y0, y1) bands that limber.implants adds to a cell of this kind."""
     low, high = -r.EDGE_IMPLANT, r.CELL_HEIGHT + r.EDGE_IMPLANT
     if kind == "logic":
@@ -47,7 +47,7 @@ def frame(name, sites, kind="logic"):
         "LEFsymmetry": "X Y",
     })
     cell.width = width
-    cell.implants = implant_bands(kind, width)
+    cell.implants = implant_bands(kind)
     return cell
 
 

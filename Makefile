@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := limber_inv_1 limber_tap_1
+CELLS := limber_inv_1 limber_tap_1 limber_fill_1
 
 .PHONY: all views pcells bench update-views test signoff-pcells signoff-limber check clean
 

@@ -110,6 +110,15 @@ Cells
      - 3
      - 3.2844
      - three p-tap and three n-tap contacts
+   * - limber_fill_1
+     - 1
+     - 1.0948
+     - none (rails, n-well and implant bands only)
 
-The areas are the figures of ``signoff run signoff/limber.toml``. The kit's
+The areas are the figures of ``signoff run signoff/limber.toml``.
+limber_fill_1 has no logic, so signoff's logic and arcs checks pass it by
+and the fill bench stands in. Its two rows hold the n-well band and both met1
+rails from edge to edge (no uncovered area, read from the cell's GDS) and the
+static current from VPWR and VPB at each corner's supply (at most 1 pA, from
+ngspice on the extracted netlist). The kit's
 ``sky130_fd_sc_hd__inv_1`` is 3.7536 um2, the area goal of limber_inv_1.

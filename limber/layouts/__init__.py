@@ -1,5 +1,5 @@
 """Cell layout generators, one module a cell."""
 
-from . import inv_1, tap_1
+from . import fill_1, inv_1, tap_1
 
-GENERATORS = {module.NAME: module.build for module in (inv_1, tap_1)}
+GENERATORS = {module.NAME: module.build for module in (inv_1, tap_1, fill_1)}

@@ -6,6 +6,9 @@ from ..mag import Layout
 WELL_OVERHANG = 190                 # n-well past the cell edge, so abutted wells merge
 
 
+LEF_CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+
+
 class TemplateError(ValueError):
     pass
 
@@ -13,7 +16,7 @@ class TemplateError(ValueError):
 def implant_bands(kind):
     """(GDS implant, y0, y1) bands that limber.implants adds to a cell of this kind."""
     low, high = -r.EDGE_IMPLANT, r.CELL_HEIGHT + r.EDGE_IMPLANT
-    if kind == "logic":
+    if kind in ("logic", "fill"):
         return [("nsdm", low, r.LOGIC_NSDM_TOP), ("psdm", r.LOGIC_PSDM_BOTTOM, high)]
     if kind == "tap":
         return [("nsdm", low, r.EDGE_IMPLANT), ("psdm", r.EDGE_IMPLANT, r.TAP_PSDM_TOP),
@@ -21,7 +24,7 @@ def implant_bands(kind):
                 ("psdm", r.CELL_HEIGHT - r.EDGE_IMPLANT, high)]
     if kind == "none":
         return []
-    raise TemplateError(f"unknown cell kind '{kind}' (logic, tap or none)")
+    raise TemplateError(f"unknown cell kind '{kind}' (logic, fill, tap or none)")
 
 
 def frame(name, sites, kind="logic"):
@@ -42,7 +45,7 @@ def frame(name, sites, kind="logic"):
     cell.rect("pwell", 0, 0, width, r.WELL_EDGE)
     cell.properties.update({
         "FIXED_BBOX": f"0 0 {width // r.GRID} {r.CELL_HEIGHT // r.GRID}",
-        "LEFclass": "CORE WELLTAP" if kind == "tap" else "CORE",
+        "LEFclass": LEF_CLASSES.get(kind, "CORE"),
         "LEFsite": r.SITE_NAME,
         "LEFsymmetry": "X Y",
     })

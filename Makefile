@@ -1,12 +1,14 @@
-# limber-flop: layout views, sign-off and tests
+# limber-flop: layout views, characterisation, sign-off and tests
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := limber_inv_1 limber_tap_1 limber_fill_1
+TYPICAL_LIB := lib/limber_tt_025C_1v80.lib
 
-.PHONY: all views pcells bench update-views test signoff-pcells signoff-limber check clean
+.PHONY: all views pcells bench extract char lib verilog bench-char update-views test \
+        signoff-pcells signoff-limber check clean
 
-all: views pcells bench
+all: views pcells bench lib verilog
 
 # LAYOUT VIEWS
 views:
@@ -19,9 +21,29 @@ pcells:
 bench:
 	$(PYTHON) -m limber.build bench benches/pcell_fets.sp
 
-# Copies the rebuilt LEF over the committed views, to be run before a commit.
-update-views: views
+# CHARACTERISATION
+extract: views
+	signoff extract signoff/limber.toml
+
+char: extract
+	$(PYTHON) -m limber.char
+
+lib: char
+	$(PYTHON) -m limber.liberty build/lib
+
+# The models are made from the committed typical Liberty, so that they change
+# only when lib/ does; signoff's rebuilt check holds lib/ to build/lib.
+verilog:
+	$(PYTHON) -m limber.verilog $(TYPICAL_LIB) build/verilog
+
+bench-char: extract
+	$(PYTHON) -m limber.char limber_inv_1
+
+# Copies the rebuilt LEF and Liberty over the committed views, to be run before a commit.
+update-views: views lib
 	cp build/lef/limber_site.lef $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+	mkdir -p lib && cp build/lib/*.lib lib/
+	$(PYTHON) -m limber.verilog $(TYPICAL_LIB) verilog
 
 # TESTS AND SIGN-OFF
 test:
@@ -30,8 +52,8 @@ test:
 signoff-pcells: pcells bench
 	signoff run signoff/pcells.toml
 
-signoff-limber: views
-	signoff extract signoff/limber.toml
+# Judges what the build left in build/, so run `make all` first.
+signoff-limber:
 	signoff run signoff/limber.toml
 
 check: all

@@ -2,4 +2,6 @@
 
 from . import fill_1, inv_1, tap_1
 
-GENERATORS = {module.NAME: module.build for module in (inv_1, tap_1, fill_1)}
+_MODULES = (inv_1, tap_1, fill_1)
+GENERATORS = {module.NAME: module.build for module in _MODULES}
+SITES = {module.NAME: module.SITES for module in _MODULES}

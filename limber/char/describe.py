@@ -1,0 +1,105 @@
+"""Cell descriptions and the timing arcs that follow from each output's function."""
+
+import itertools
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import boolean
+
+DESCRIPTIONS = Path(__file__).with_name("cells.toml")
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+
+class DescriptionError(ValueError):
+    pass
+
+
+@dataclass
+class Arc:
+    pin: str                        # related input
+    output: str
+    sense: str                      # positive_unate, negative_unate
+    side_states: list               # dicts of the other inputs that let pin reach output
+    when: dict = field(default_factory=dict)    # empty for an arc that holds in every side state
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: dict                   # output: Liberty function text
+    max_load_pf: float
+    trees: dict = field(default_factory=dict)
+    arcs: list = field(default_factory=list)
+
+    def states(self):
+        """Every assignment of the inputs, A = 0 first."""
+        for levels in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, levels))
+
+
+def arcs_of(inputs, output, tree):
+    arcs = []
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        by_sense = {}
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            low = boolean.evaluate(tree, {**side, pin: 0})
+            high = boolean.evaluate(tree, {**side, pin: 1})
+            if low == high:
+                continue
+            sense = "positive_unate" if high else "negative_unate"
+            by_sense.setdefault(sense, []).append(side)
+        if len(by_sense) == 1:
+            sense, sides = next(iter(by_sense.items()))
+            arcs.append(Arc(pin, output, sense, sides))
+        else:
+            # a non-unate pin gets one arc for each side state, each with its condition
+            for sense, sides in by_sense.items():
+                for side in sides:
+                    arcs.append(Arc(pin, output, sense, [side], when=side))
+    return arcs
+
+
+def make_cell(name, entry):
+    for key in ("inputs", "outputs", "max_load_pf"):
+        if key not in entry:
+            raise DescriptionError(f"{name}: no '{key}'")
+    unknown = set(entry) - {"inputs", "outputs", "max_load_pf"}
+    if unknown:
+        raise DescriptionError(f"{name}: unknown keys {', '.join(sorted(unknown))}")
+    inputs = list(entry["inputs"])
+    outputs = dict(entry["outputs"])
+    if not outputs:
+        raise DescriptionError(f"{name}: no outputs")
+    clash = (set(inputs) & set(outputs)) | ((set(inputs) | set(outputs)) & set(SUPPLIES))
+    if clash or len(set(inputs)) != len(inputs):
+        raise DescriptionError(f"{name}: pin names repeat or clash with supplies")
+    load = entry["max_load_pf"]
+    if not isinstance(load, (int, float)) or not 0 < load < 10:
+        raise DescriptionError(f"{name}: max_load_pf = {load!r} is not a load in pF")
+    cell = Cell(name, inputs, outputs, float(load))
+    for output, text in outputs.items():
+        try:
+            tree = boolean.parse(text)
+        except boolean.FunctionError as error:
+            raise DescriptionError(f"{name}: {output}: {error}") from None
+        stray = boolean.pins(tree) - set(inputs)
+        if stray:
+            raise DescriptionError(f"{name}: {output} uses unknown pins {', '.join(sorted(stray))}")
+        cell.trees[output] = tree
+        cell.arcs += arcs_of(inputs, output, tree)
+    return cell
+
+
+def load(path=DESCRIPTIONS):
+    path = Path(path)
+    if not path.is_file():
+        raise DescriptionError(f"no cell descriptions at {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError(f"{path}: {error}") from None
+    return {name: make_cell(name, entry) for name, entry in table.items()}

@@ -8,7 +8,7 @@ TYPICAL_LIB := lib/limber_tt_025C_1v80.lib
 .PHONY: all views pcells bench extract char lib verilog bench-char update-views test \
         signoff-pcells signoff-limber check clean
 
-all: views pcells bench lib verilog
+all: views pcells bench lib verilog block
 
 # LAYOUT VIEWS
 views:
@@ -44,6 +44,9 @@ update-views: views lib
 	cp build/lef/limber_site.lef $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
 	mkdir -p lib && cp build/lib/*.lib lib/
 	$(PYTHON) -m limber.verilog $(TYPICAL_LIB) verilog
+
+# ROUTED BLOCK
+include block/block.mk
 
 # TESTS AND SIGN-OFF
 test:

@@ -278,6 +278,7 @@ def measure(cell, corner, trials, leak_by_state, folder):
 
 
 def characterise(cell, corner, extracted=EXTRACTED, out=CHAR, combined=None):
+    started, python_cpu = time.monotonic(), time.thread_time()
     netlist = Path(extracted) / f"{cell.name}.spice"
     ports = netlist_ports(netlist, cell.name)
     needed = set(cell.inputs) | set(cell.outputs) | set(describe.SUPPLIES)
@@ -317,8 +318,9 @@ def characterise(cell, corner, extracted=EXTRACTED, out=CHAR, combined=None):
                     for name in cell.outputs},
         "arcs": arcs,
         "leakage": leakage,
-        "run": {"trials": len(trials), "cpu_s": round(cpu, 2), "wall_s": round(wall, 2),
-                "folder": str(folder)},
+        "run": {"trials": len(trials), "ngspice_cpu_s": round(cpu, 2), "ngspice_wall_s": round(wall, 2),
+                "cpu_s": round(cpu + time.thread_time() - python_cpu, 2),
+                "wall_s": round(time.monotonic() - started, 2), "folder": str(folder)},
     }
     path = Path(out) / cell.name / f"{corner.name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,26 @@
+// Sixteen limber_inv_1 stages in series from A to Y.
+module inv_chain (
+  input  wire A,
+  output wire Y
+);
+
+  wire [14:0] link;
+
+  limber_inv_1 stage0 (.A(A), .Y(link[0]));
+  limber_inv_1 stage1 (.A(link[0]), .Y(link[1]));
+  limber_inv_1 stage2 (.A(link[1]), .Y(link[2]));
+  limber_inv_1 stage3 (.A(link[2]), .Y(link[3]));
+  limber_inv_1 stage4 (.A(link[3]), .Y(link[4]));
+  limber_inv_1 stage5 (.A(link[4]), .Y(link[5]));
+  limber_inv_1 stage6 (.A(link[5]), .Y(link[6]));
+  limber_inv_1 stage7 (.A(link[6]), .Y(link[7]));
+  limber_inv_1 stage8 (.A(link[7]), .Y(link[8]));
+  limber_inv_1 stage9 (.A(link[8]), .Y(link[9]));
+  limber_inv_1 stage10 (.A(link[9]), .Y(link[10]));
+  limber_inv_1 stage11 (.A(link[10]), .Y(link[11]));
+  limber_inv_1 stage12 (.A(link[11]), .Y(link[12]));
+  limber_inv_1 stage13 (.A(link[12]), .Y(link[13]));
+  limber_inv_1 stage14 (.A(link[13]), .Y(link[14]));
+  limber_inv_1 stage15 (.A(link[14]), .Y(Y));
+
+endmodule

@@ -11,8 +11,8 @@ was simulated for them.
 
 The plan was fixed as each row says. Where the part is not built yet, the fix is a
 rule that the part must follow when it is built. A row reads "open" until its test
-or run exists in the project. Rows 11 and 12 are covered in part by code and tests
-that exist now, and the rest of their coverage is still open.
+or run exists in the project. Rows 11 and 12 are covered by tests and runs that exist now.
+Row 2 is covered in part, and the rest of its coverage is still open.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +53,12 @@ that exist now, and the rest of their coverage is still open.
        2 x 2 for constraints, and the fine sweep runs at one point for the
        datasheet only. The budget is measured, with the core count, before any
        table grows.
-     - Open. Planned: the measured characterisation stage in the budget note, and
-       CI within 60 minutes.
+     - In part. ``limber/char`` runs one ngspice process a cell and corner with
+       the cell once in its deck and every trial in sequence (``alter``), through
+       a pool of one worker a core. ``make bench-char`` prints its CPU and wall
+       seconds with the core count, and the budget note holds the measured
+       characterisation stage of limber_inv_1 and of every other CI stage on
+       2 cores. Open: the flip-flops' constraint searches and their budget.
    * - 3
      - blocking
      - The fault "delay line one stage short" patched the block RTL, while the
@@ -153,9 +157,11 @@ that exist now, and the rest of their coverage is still open.
        2.04 um cannot be reached past the rails.
      - Pins are centred on y = 0.17 + 0.34k (0.51 to 1.87 um) and
        x = 0.23 + 0.46k.
-     - In part. ``pin()`` in ``limber/layouts/template.py`` refuses a pin off
-       these tracks (``tests/test_template.py``). Open: the routed block with zero
-       detailed-routing violations.
+     - ``pin()`` in ``limber/layouts/template.py`` refuses a pin off these tracks
+       (``tests/test_template.py``). ``make block`` routes the first block
+       (``block/``) and ``block/drt_check.py`` stops it on any detailed-routing
+       violation (``tests/test_block.py``). It ended with 0 violations, and
+       signoff's routed check passes on it.
    * - 12
      - major
      - Magic extracts scnfet as sky130_fd_pr__nfet_01v8, which has no model bin
@@ -163,11 +169,12 @@ that exist now, and the rest of their coverage is still open.
        modelname". A one-device deck showed it.
      - Every nfet is 0.42 um or wider, although areaid.standardc would allow
        0.36 um.
-     - In part. ``FET_MIN_W = 420`` in ``limber/rules.py``, and the fingered-FET
+     - ``FET_MIN_W = 420`` in ``limber/rules.py``, and the fingered-FET
        PCell refuses a narrower device (``tests/test_pcells.py``). The fet_drive
        spec row of ``signoff run signoff/pcells.toml`` simulates every FET sweep
-       point in ngspice after extraction. Open: signoff's logic and arcs checks on
-       every cell's extracted netlist, which come with the Liberty.
+       point in ngspice after extraction. Signoff's logic and arcs checks simulate
+       the extracted netlist of every cell with logic at both corners, and each
+       later cell joins them when it is added to ``signoff/limber.toml``.
    * - 13
      - blocking
      - With the latched-SDC option, CLK high and SDC = 0, SDC rises about 50 ps

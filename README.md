@@ -15,13 +15,25 @@ On a fresh machine, from the repository's root:
     make check
 
 `make` builds the layout views in `build/` (`.mag`, GDS, LEF and the PCell
-sweep). `make check` builds, then runs the tests, `signoff run
-signoff/pcells.toml` and `signoff run signoff/limber.toml`, prints
-`signoff/pending`, and fails when any of them fails. `.ci/run` installs the
-Python packages of `requirements.txt`, checks the tools and calls `make check`.
+sweep), extracts the cells with `signoff extract`, characterises them in
+ngspice at both corners of the CI pair (tt_025C_1v80 and ss_n40C_1v62), writes
+their Liberty to `build/lib/` and the Verilog models to `build/verilog/`, and
+places and routes the block in `block/`. `make check` builds, then runs the
+tests, `signoff run signoff/pcells.toml` and `signoff run signoff/limber.toml`,
+prints `signoff/pending`, and fails when any of them fails. `.ci/run` installs
+the Python packages of `requirements.txt`, checks the tools and calls
+`make check`.
 
-After a layout change, `make update-views` copies the rebuilt LEF into `lef/`,
-where signoff's rebuilt check compares it with the next build.
+After a layout or circuit change, `make update-views` copies the rebuilt LEF
+and Liberty into `lef/` and `lib/` and makes `verilog/` from
+`lib/limber_tt_025C_1v80.lib`. Signoff's rebuilt check compares these
+committed views with the next build.
+
+| Target | Does |
+|---|---|
+| `make lib` | extraction, characterisation and Liberty in `build/lib/` |
+| `make block` | the routed block in `build/block/` |
+| `make bench-char` | characterises limber_inv_1 and prints its CPU and wall seconds with the core count |
 
 ## Tools
 
@@ -44,12 +56,13 @@ while that list holds a row.
 
 | Folder | Holds |
 |---|---|
-| `limber/` | rule table, `.mag` writer, Magic runner, PCells, cell generators |
+| `limber/` | rule table, `.mag` writer, Magic runner, PCells, cell generators, characteriser (`limber/char`), Liberty and Verilog writers |
 | `cells/` | hand-written schematics, one a cell |
-| `verilog/` | functional models |
+| `verilog/` | Verilog models, generated from the typical Liberty, and the tap and filler models, which have no Liberty |
 | `lef/` | committed LEF views and the site |
-| `lib/` | Liberty (not built yet) |
+| `lib/` | committed Liberty at both corners of the CI pair |
+| `block/` | RTL, Yosys, OpenROAD and Magic scripts of the routed block |
 | `benches/` | ngspice benches that signoff runs |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/` and `fixtures/` |
-| `doc/` | template, design review and CI budget |
+| `doc/` | template, characterisation, routed block, design review and CI budget |

@@ -76,7 +76,7 @@ and of the measurement thread. In the same clean clone and setting it printed:
 
 Both are under the aim of 20 CPU-s per cell and corner for an inverter. Each
 run is one ngspice process that loads the models once (about 0.4 s) and then
-runs its 50 transients and two operating points in sequence. The two corners
+runs its 52 transients and two operating points in sequence. The two corners
 ran side by side on the two cores, 6.1 s for both.
 
 The flip-flops' constraint searches, the routed block with the detector and

@@ -76,10 +76,11 @@ Conventions
        then stops the characterisation with an error.
 
 Signoff's arcs check re-simulates one grid point of each table, and each
-bend where the table is far from linear, with its own deck. In the run that
-this note was written from (``signoff run signoff/limber.toml --only arcs``),
-limber_inv_1 agreed within 1.5% at every point at both corners, its pin
-capacitance within 0.1% and its leakage and energy within 0.2%.
+bend where the table is far from linear, with its own deck. In the
+``signoff run signoff/limber.toml`` of ``.ci/run`` on a clean clone at commit
+``fd548f2``, limber_inv_1 agreed at both corners within 0.3% in delay, 1.1%
+in slew, 0.1% in pin capacitance, 0.2% in energy and 1.2% in leakage (the
+last against signoff's figure at a ``gmin`` of 1e-15).
 
 Cross-checks
 ------------

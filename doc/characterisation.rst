@@ -75,6 +75,11 @@ Conventions
        of load. A trial whose output has not settled within 5% of its rail by
        then stops the characterisation with an error.
 
+The fall energy of limber_inv_1 is negative at most grid points (about
+-1 fJ at tt). The rising input couples through the pfet's gate overlap and
+returns charge to VPWR, and the falling output draws almost nothing from it.
+Only the sum of rise and fall energy has a physical meaning per cycle.
+
 Signoff's arcs check re-simulates one grid point of each table, and each
 bend where the table is far from linear, with its own deck. In the
 ``signoff run signoff/limber.toml`` of ``.ci/run`` on a clean clone at commit

@@ -114,6 +114,17 @@ def test_unsettled_output_fails():
         waves.transition(data, "A", "Y", "rise", "fall", VDD, engine.THRESHOLDS)
 
 
+@pytest.mark.parametrize("share, settled", [(0.049, True), (0.051, False)])
+def test_settle_limit(share, settled):
+    # the output stops a share of VDD short of its rail, either side of the 5% limit
+    data = ramp_waves(VDD, share * VDD)
+    if settled:
+        waves.transition(data, "A", "Y", "rise", "fall", VDD, engine.THRESHOLDS)
+    else:
+        with pytest.raises(waves.WaveError, match="not settled"):
+            waves.transition(data, "A", "Y", "rise", "fall", VDD, engine.THRESHOLDS)
+
+
 def test_integral_and_window():
     time, values = [0.0, 1.0, 2.0], [0.0, 2.0, 2.0]
     assert waves.integral(time, values) == pytest.approx(3.0)

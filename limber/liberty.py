@@ -36,8 +36,9 @@ def area_um2(cell):
 
 def load(corner, cells=None, char=engine.CHAR):
     char = Path(char)
-    names = cells or sorted(path.name for path in char.iterdir() if (path / f"{corner}.json").is_file()) \
-        if char.is_dir() else cells
+    names = cells
+    if not names and char.is_dir():
+        names = sorted(path.name for path in char.iterdir() if (path / f"{corner}.json").is_file())
     if not names:
         raise LibertyError(f"no characterised cell for {corner} in {char}")
     results = []
@@ -146,10 +147,10 @@ def write(corner_name, results):
              '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
              '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
              "  capacitive_load_unit (1, pf);",
-             f"  nom_process : 1;", f"  nom_voltage : {number(vdd)};",
+             "  nom_process : 1;", f"  nom_voltage : {number(vdd)};",
              f"  nom_temperature : {number(corner['temp'])};",
              f"  operating_conditions ({corner_name}) {{",
-             f"    process : 1;", f"    voltage : {number(vdd)};",
+             "    process : 1;", f"    voltage : {number(vdd)};",
              f"    temperature : {number(corner['temp'])};", "  }",
              f"  default_operating_conditions : {corner_name};"]
     for edge in ("rise", "fall"):

@@ -1,6 +1,3 @@
-import json
-from pathlib import Path
-
 import pytest
 
 from limber.char import boolean, corners, describe, engine, waves
@@ -226,7 +223,7 @@ def test_netlist_with_other_ports_fails(tmp_path):
         engine.characterise(cell, corners.ci_pair()[0], extracted=tmp_path, out=tmp_path / "char")
 
 
-def test_ngspice_error_in_log_fails(tmp_path, monkeypatch):
+def test_ngspice_error_in_log_fails(tmp_path):
     deck = tmp_path / "char.sp"
     deck.write_text("* broken\nx1 a b nosuchcell\n.end\n")
     with pytest.raises(engine.CharError, match="ngspice"):

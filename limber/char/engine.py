@@ -1,7 +1,6 @@
 """Decks, ngspice runs and tables for one cell at one corner."""
 
 import json
-import math
 import os
 import re
 import shutil
@@ -70,7 +69,7 @@ def netlist_ports(path, cell):
     found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
     if not found:
         raise CharError(f"{path} has no subcircuit {cell}")
-    if not re.search(rf"^\.ends\b", text[found.end():], re.M | re.I):
+    if not re.search(r"^\.ends\b", text[found.end():], re.M | re.I):
         raise CharError(f"{path}: subcircuit {cell} has no .ends")
     ports = found.group(1).split()
     if any("=" in port for port in ports):
@@ -79,7 +78,7 @@ def netlist_ports(path, cell):
 
 
 # TRIALS
-def trials_for(cell, vdd, loads):
+def trials_for(cell, loads):
     """The transient trials of a cell, in the order the deck runs them."""
     trials = []
     for arc in cell.arcs:
@@ -219,11 +218,10 @@ def grid(rows, columns):
     return [[None] * columns for _ in range(rows)]
 
 
-def measure(cell, corner, trials, leak_by_state, folder):
+def measure(cell, corner, trials, leak_by_state, loads, folder):
     vdd = corner.vdd
     states = list(cell.states())
     leak = {tuple(sorted(state.items())): watts for state, watts in zip(states, leak_by_state)}
-    loads = sorted({trial["load_pf"] for trial in trials if trial["kind"] == "arc"}) or [LOAD_FIRST_PF]
     shape = (len(SLEW_INDEX_NS), len(loads))
     per_arc = {}
     caps = {}
@@ -274,7 +272,7 @@ def measure(cell, corner, trials, leak_by_state, folder):
         pins[pin] = {"rise_capacitance_pf": caps[pin]["rise"], "fall_capacitance_pf": caps[pin]["fall"]}
     leakage = [{"when": boolean.condition(state), "power_nw": watts * 1e9}
                for state, watts in zip(states, leak_by_state)]
-    return arcs, pins, leakage, loads
+    return arcs, pins, leakage
 
 
 def characterise(cell, corner, extracted=EXTRACTED, out=CHAR, combined=None):
@@ -286,7 +284,7 @@ def characterise(cell, corner, extracted=EXTRACTED, out=CHAR, combined=None):
         raise CharError(f"{netlist}: ports {' '.join(ports)} differ from the description's "
                         f"{' '.join(sorted(needed))}")
     loads = load_index(cell.max_load_pf)
-    trials = trials_for(cell, corner.vdd, loads)
+    trials = trials_for(cell, loads)
     folder = Path(out) / "run" / cell.name / corner.name
     if folder.exists():
         shutil.rmtree(folder)
@@ -304,7 +302,7 @@ def characterise(cell, corner, extracted=EXTRACTED, out=CHAR, combined=None):
         source_levels = dict(levels)
         source_levels.update({f"v{pin.lower()}": level * corner.vdd for pin, level in state.items()})
         leak_by_state.append(leakage_power(by_source, source_levels))
-    arcs, pins, leakage, loads = measure(cell, corner, trials, leak_by_state, folder)
+    arcs, pins, leakage = measure(cell, corner, trials, leak_by_state, loads, folder)
 
     result = {
         "cell": cell.name,

@@ -79,10 +79,6 @@ def integral(time, values, start=None, stop=None):
     return total
 
 
-def edge(direction):
-    return "rise" if direction == "rise" else "fall"
-
-
 def transition(waves, pin, output, in_edge, out_edge, vdd, thresholds):
     """Delay and output slew of one switching event, checked to be the edges asked for."""
     time = waves.time

@@ -2,11 +2,11 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := limber_inv_1 limber_tap_1 limber_fill_1
+CELLS := limber_inv_1 limber_tap_1 limber_fill_1 limber_dff_1
 TYPICAL_LIB := lib/limber_tt_025C_1v80.lib
 
 .PHONY: all views pcells bench extract char lib verilog bench-char update-views test \
-        signoff-pcells signoff-limber check clean
+        signoff-pcells signoff-limber check clean char-kit datasheet
 
 all: views pcells bench lib verilog block
 
@@ -37,7 +37,16 @@ verilog:
 	$(PYTHON) -m limber.verilog $(TYPICAL_LIB) build/verilog
 
 bench-char: extract
-	$(PYTHON) -m limber.char limber_inv_1
+	$(PYTHON) -m limber.char limber_inv_1 limber_dff_1
+
+# The kit's cells, extracted from its own GDS and measured on our bench, for the datasheet.
+char-kit:
+	signoff extract signoff/kit.toml
+	$(PYTHON) -m limber.char --kit
+
+# Not part of CI. Commit the code first, so that the page names a commit that holds it.
+datasheet: char char-kit
+	$(PYTHON) -m limber.datasheet
 
 # Copies the rebuilt LEF and Liberty over the committed views, to be run before a commit.
 update-views: views lib

@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_LIBERTY ?= build/lib/limber_tt_025C_1v80.lib
 BLOCK_THREADS ?= 2
-BLOCK_RUN := build/block/inv_chain
+BLOCK_RUN := build/block/row_block
 BLOCK_TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -36,11 +36,11 @@ block: views
 	@echo "== block: GDS"
 	@cd $(BLOCK_RUN)/magic && \
 	  CELL_GDS_DIR=$(abspath build/gds) TECH_LEF=$(BLOCK_TECH_LEF) \
-	  DEF=$(abspath $(BLOCK_RUN)/inv_chain.def) GDS=$(abspath $(BLOCK_RUN)/inv_chain.gds) \
+	  DEF=$(abspath $(BLOCK_RUN)/row_block.def) GDS=$(abspath $(BLOCK_RUN)/row_block.gds) \
 	  magic -dnull -noconsole -rcfile $(BLOCK_MAGICRC) $(abspath block/gds.tcl) \
 	  < /dev/null > magic.log 2>&1 \
 	  || { tail -n 30 magic.log; exit 1; }
-	@for file in inv_chain.odb inv_chain.def inv_chain.gds figures.txt; do \
+	@for file in row_block.odb row_block.def row_block.gds figures.txt; do \
 	  test -s $(BLOCK_RUN)/$$file || { echo "block: $(BLOCK_RUN)/$$file was not written" >&2; exit 1; }; \
 	done
 	@cat $(BLOCK_RUN)/figures.txt

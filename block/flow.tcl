@@ -37,7 +37,7 @@ proc check_grid {net_name} {
 
 set run_dir [need RUN_DIR]
 set liberty [need_file [need LIBERTY]]
-set netlist [need_file $run_dir/inv_chain.v]
+set netlist [need_file $run_dir/row_block.v]
 set tap_distance [need TAP_DISTANCE]
 set pdk_root [need PDK_ROOT]
 set flow_home [need FLOW_HOME]
@@ -73,12 +73,12 @@ set_thread_count $threads
 # READ
 read_lef [need_file $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]
 read_lef [need_file lef/limber_site.lef]
-foreach cell {limber_inv_1 limber_tap_1 limber_fill_1} {
+foreach cell {limber_inv_1 limber_dff_1 limber_tap_1 limber_fill_1} {
   read_lef [need_file lef/$cell.lef]
 }
 read_liberty $liberty
 read_verilog $netlist
-link_design inv_chain
+link_design row_block
 
 # FLOORPLAN
 initialize_floorplan -site limber_site \
@@ -134,7 +134,7 @@ foreach row [$block getRows] {
 }
 set cell_area 0
 set used_area 0
-array set count {limber_inv_1 0 limber_tap_1 0 limber_fill_1 0}
+array set count {limber_inv_1 0 limber_dff_1 0 limber_tap_1 0 limber_fill_1 0}
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
   set name [$master getName]
@@ -156,13 +156,13 @@ if {$count(limber_tap_1) == 0} {
 }
 
 # WRITE
-write_def $run_dir/inv_chain.def
-write_db $run_dir/inv_chain.odb
-write_verilog $run_dir/inv_chain.final.v
+write_def $run_dir/row_block.def
+write_db $run_dir/row_block.odb
+write_verilog $run_dir/row_block.final.v
 
 # FIGURES
 set figures [open $run_dir/figures.txt w]
-foreach name {limber_inv_1 limber_tap_1 limber_fill_1} {
+foreach name {limber_inv_1 limber_dff_1 limber_tap_1 limber_fill_1} {
   puts $figures "$name $count($name)"
 }
 puts $figures [format "core_um %.2f x %.2f" $core_width $core_height]

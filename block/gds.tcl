@@ -15,14 +15,14 @@ proc write_block {} {
   # byte with the nsdm and psdm bands that Magic would not draw from a .mag.
   gds readonly true
   gds rescale false
-  foreach cell {limber_inv_1 limber_tap_1 limber_fill_1} {
+  foreach cell {limber_inv_1 limber_dff_1 limber_tap_1 limber_fill_1} {
     gds read [need_file $cell_gds_dir/$cell.gds]
   }
 
   # BLOCK
   lef read $tech_lef
   def read $def_path
-  load inv_chain
+  load row_block
   select top cell
   gds write $::env(GDS)
 }

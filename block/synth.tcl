@@ -3,11 +3,11 @@ set run_dir $::env(RUN_DIR)
 
 # READ
 yosys read_liberty -lib $liberty
-yosys read_verilog block/rtl/inv_chain.v
-yosys hierarchy -check -top inv_chain
+yosys read_verilog block/rtl/row_block.v
+yosys hierarchy -check -top row_block
 
 # MAP
-yosys synth -top inv_chain -flatten
+yosys synth -top row_block -flatten
 yosys dfflibmap -liberty $liberty
 yosys abc -liberty $liberty
 yosys opt_clean -purge
@@ -15,6 +15,7 @@ yosys opt_clean -purge
 # CHECK AND WRITE
 yosys check -assert
 yosys select -assert-none {t:$*}
-yosys select -assert-min 1 t:limber_inv_1
+yosys select -assert-count 16 t:limber_inv_1
+yosys select -assert-count 4 t:limber_dff_1
 yosys tee -o $run_dir/synth_stat.txt stat -liberty $liberty
-yosys write_verilog -noattr -noexpr -nohex -nodec $run_dir/inv_chain.v
+yosys write_verilog -noattr -noexpr -nohex -nodec $run_dir/row_block.v

@@ -75,6 +75,106 @@ Conventions
        of load. A trial whose output has not settled within 5% of its rail by
        then stops the characterisation with an error.
 
+Flip-flops
+----------
+
+A flip-flop is described in ``limber/char/cells.toml`` by its ``ff`` group
+(``clocked_on`` and ``next_state``) and an output whose function is ``IQ``.
+Inputs other than the clock and data are mode pins (SDC): every figure is
+measured once for each level of them and carries that level as its ``when``
+condition. ``limber/char/sequential.py`` runs the trials in rounds, one
+ngspice process a round, so that the bisection of every constraint moves one
+step a round.
+
+Each trial starts with a preamble. A clock pulse with 10 ps edges at 0.1 ns
+loads the starting level of Q, and from 0.7 ns the inputs are free. Before a
+measured clock edge the output must have settled within 5% of its starting
+rail, or the run stops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Trials
+     - Liberty
+   * - Clock-to-Q and Q slew
+     - CLK rising at each slew of the 5 x 5 index, each load, for Q rising and
+       falling, with D settled 0.4 ns before
+     - ``rising_edge`` arc, ``cell_rise``, ``cell_fall``, transitions
+   * - Setup
+     - D moves to the new level an offset before the CLK 50% point. An
+       offset passes when Q takes the new level and clock-to-Q is at most 10%
+       above its value at the passing end of the bracket.
+     - ``setup_rising``, 2 x 2 (CLK and D slews 0.04 and 0.5 ns)
+   * - Hold
+     - D moves away from the captured level an offset after the CLK 50%
+       point. An offset passes when Q keeps the captured level within the same
+       10% push-out.
+     - ``hold_rising``, 2 x 2
+   * - Pulse width
+     - a CLK high pulse, or a low pulse between two rising edges, of a given
+       width at 50%, at a CLK slew of 0.04 ns. A pulse narrower than its ramp
+       stops short of the rail. The worse of Q rising and Q falling is kept.
+     - ``min_pulse_width`` on CLK, scalar
+   * - Internal energy of Q
+     - the clock-to-Q trials, from the start of the CLK ramp, less leakage and
+       the load's C VDD\ :sup:`2` for a rising Q
+     - ``internal_power`` of Q related to CLK
+   * - Energy of CLK and D alone
+     - a CLK pulse with D and Q held at 0 and at 1 (their mean), and a D pulse
+       with CLK held low and held high, at each slew of the index
+     - ``internal_power`` of CLK, and of D ``when`` CLK and ``when`` !CLK
+   * - Pin capacitance
+     - charge into the pin over a 0.04 ns ramp in those trials. D is taken
+       as the larger of its two clock states, because with CLK low its pass
+       gate adds the master latch to the pin.
+     - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
+   * - Leakage
+     - power from every source (supplies and inputs) at the last point of a
+       transient that sets each state of CLK, D and Q and then runs on to 1 s
+       with ``gmin`` 1e-15. The clock rises before data moves, so Q keeps its
+       level. Gear's steps grow to 0.1 s, each close to an operating point
+       solved from the state before it. An operating point alone cannot hold a
+       latch's state, and a 10 ns hold left the stacked keeper nodes settling,
+       which read up to 100 times the leakage.
+     - ``leakage_power`` ``when`` each state
+
+Every search is a bisection of ``SEARCH_STEPS`` = 10 steps between a failing
+and a passing end, and reports the passing bound. Both ends are simulated
+first. If the failing end passes, or the passing end fails, the search does
+not bracket a push-out and the characterisation stops with an error instead of
+returning a bound. The brackets follow from the ramps: for setup and hold the
+failing end puts the whole D ramp 0.1 ns on the wrong side of the CLK ramp, and
+the passing end puts it 0.8 ns on the right side. A pulse search runs from a
+pulse that peaks at a quarter of the swing to one 0.8 ns longer than its ramp.
+Clock-to-Q, constraint and power trials use a time step of at most 10 ps. On
+sky130_fd_sc_hd__dfxtp_1 at tt this moved clock-to-Q by 0.1 ps against a 1 ps
+step.
+
+The Verilog model of a flip-flop holds ``IQ`` in a register set on the rising
+clock edge. Its specify block gives the clock-to-Q path at the middle grid
+point, and ``$setuphold`` and ``$width`` checks at the first entry of the
+constraint tables (both slews 0.04 ns), taking the later of the rise and fall
+constraint.
+
+Setup two ways
+--------------
+
+The datasheet also gives the setup of the reference paper (Section II): the
+D-to-CLK offset at which the D-to-Q delay is least. ``make datasheet`` sweeps
+the offset in 2 ps steps at CLK and D slews of 0.04 ns for each D edge, and
+takes the least D-to-Q point, which must lie inside the sweep. The same sweep
+gives its own 10% push-out point, interpolated between sweep points, and the
+datasheet is written only when that lies within one sweep step and one
+bisection step (3.0 ps) of the bisection's setup at the same point.
+
+``tests/test_setup_crosscheck.py`` runs a second simulation written apart
+from the sweep, ``tests/cases/limber_dff_1_dq_minimum.sp``: a golden-section
+search over the offset in ngspice's own control language, with its own
+waveforms and ``meas`` lines, on limber_dff_1 at tt for a rising D. Its
+offset must lie within 3 ps, and its least D-to-Q within 1%, of the
+datasheet's figures.
+
 The fall energy of limber_inv_1 is negative at most grid points (about
 -1 fJ at tt). The rising input couples through the pfet's gate overlap and
 returns charge to VPWR, and the falling output draws almost nothing from it.

@@ -97,6 +97,10 @@ def cell_group(result, lines):
         else:
             lines.append("      physical_connection : device_layer;")
         lines.append("    }")
+    if "ff" in result:
+        flop_pins(result, lines)
+        lines.append("  }")
+        return
     for pin, caps in result["inputs"].items():
         rise, fall = caps["rise_capacitance_pf"], caps["fall_capacitance_pf"]
         lines += [f"    pin ({pin}) {{", "      direction : input;",
@@ -132,6 +136,101 @@ def cell_group(result, lines):
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
+
+
+def input_pin_head(lines, pin, caps, max_transition, clock=False):
+    rise, fall = caps["rise_capacitance_pf"], caps["fall_capacitance_pf"]
+    lines += [f"    pin ({pin}) {{", "      direction : input;"]
+    if clock:
+        lines.append("      clock : true;")
+    lines += [f"      capacitance : {number(max(rise, fall))};",
+              f"      rise_capacitance : {number(rise)};",
+              f"      fall_capacitance : {number(fall)};",
+              f"      max_transition : {number(max_transition)};",
+              "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+
+
+def vector(lines, indent, name, template, index, values):
+    pad = " " * indent
+    lines += [f"{pad}{name} ({template}) {{", f"{pad}  index_1 ({row(index)});",
+              f"{pad}  values ({row(values)});", f"{pad}}}"]
+
+
+def condition_lines(lines, indent, when, sdf=True):
+    if when:
+        lines.append(f'{" " * indent}when : "{when}";')
+        if sdf:
+            lines.append(f'{" " * indent}sdf_cond : "{when}";')
+
+
+def both(*conditions):
+    return "&".join(c for c in conditions if c)
+
+
+def flop_pins(result, lines):
+    """Pins of a rising-edge flip-flop, with each figure once for every state of its mode pins."""
+    ff = result["ff"]
+    clock, data = ff["clocked_on"], ff["next_state"]
+    slews = result["index"]["slew_ns"]
+    loads = result["index"]["load_pf"]
+    constraint_slews = result["index"]["constraint_slew_ns"]
+    modes = result["modes"]
+    if not modes:
+        raise LibertyError(f"{result['cell']}: no characterised mode")
+    lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{data}";', "    }"]
+
+    input_pin_head(lines, clock, result["inputs"][clock], slews[-1], clock=True)
+    for mode in modes:
+        lines.append("      internal_power () {")
+        condition_lines(lines, 8, mode["when"], sdf=False)
+        for edge in ("rise", "fall"):
+            vector(lines, 8, f"{edge}_power", "input_energy_template", slews, mode["energy"]["clock"][edge])
+        lines.append("      }")
+    for mode in modes:
+        lines += ["      timing () {", f'        related_pin : "{clock}";', "        timing_type : min_pulse_width;"]
+        condition_lines(lines, 8, mode["when"])
+        for edge, kind in (("rise", "pulse_high"), ("fall", "pulse_low")):
+            lines.append(f'        {edge}_constraint (scalar) {{ values ("{number(mode["pulse_width"][kind])}"); }}')
+        lines.append("      }")
+    lines.append("    }")
+
+    input_pin_head(lines, data, result["inputs"][data], slews[-1])
+    for mode in modes:
+        for level, clock_state in ((1, clock), (0, f"!{clock}")):
+            lines.append("      internal_power () {")
+            condition_lines(lines, 8, both(mode["when"], clock_state), sdf=False)
+            for edge in ("rise", "fall"):
+                vector(lines, 8, f"{edge}_power", "input_energy_template", slews,
+                       mode["energy"][f"data_clock_{level}"][edge])
+            lines.append("      }")
+    for kind in ("setup", "hold"):
+        for mode in modes:
+            lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind}_rising;"]
+            condition_lines(lines, 8, mode["when"])
+            for edge in ("rise", "fall"):
+                table(lines, 8, f"{edge}_constraint", "constraint_template", constraint_slews, constraint_slews,
+                      mode[kind][edge])
+            lines.append("      }")
+    lines.append("    }")
+
+    for output, info in result["outputs"].items():
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{info["function"]}";',
+                  f"      max_capacitance : {number(info['max_capacitance_pf'])};",
+                  "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
+        for mode in modes:
+            lines += ["      timing () {", f'        related_pin : "{clock}";', "        timing_sense : non_unate;",
+                      "        timing_type : rising_edge;"]
+            condition_lines(lines, 8, mode["when"])
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                table(lines, 8, kind, "delay_template", slews, loads, mode["clock_to_q"][kind])
+            lines.append("      }")
+        for mode in modes:
+            lines += ["      internal_power () {", f'        related_pin : "{clock}";']
+            condition_lines(lines, 8, mode["when"], sdf=False)
+            table(lines, 8, "rise_power", "energy_template", slews, loads, mode["clock_to_q"]["rise_energy_pj"])
+            table(lines, 8, "fall_power", "energy_template", slews, loads, mode["clock_to_q"]["fall_energy_pj"])
+            lines.append("      }")
+        lines.append("    }")
 
 
 def write(corner_name, results):
@@ -170,6 +269,13 @@ def write(corner_name, results):
                   else "    variable_1 : input_transition_time;",
                   "    variable_2 : total_output_net_capacitance;",
                   f"    index_1 ({row(slews)});", f"    index_2 ({row(loads)});", "  }"]
+    lines += ["  power_lut_template (input_energy_template) {", "    variable_1 : input_transition_time;",
+              f"    index_1 ({row(slews)});", "  }"]
+    constraint_slews = next((r["index"]["constraint_slew_ns"] for r in results if "ff" in r), None)
+    if constraint_slews:
+        lines += ["  lu_table_template (constraint_template) {", "    variable_1 : related_pin_transition;",
+                  "    variable_2 : constrained_pin_transition;", f"    index_1 ({row(constraint_slews)});",
+                  f"    index_2 ({row(constraint_slews)});", "  }"]
     for result in results:
         cell_group(result, lines)
     lines.append("}")

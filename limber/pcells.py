@@ -225,7 +225,6 @@ def guard_ring(inner, kind, name=None):
         layout.rect("metal1", *box)
 
     # contacts and mcons along each side, clear of the corners
-    half = r.LICON // 2
     inset = (width - r.LICON) // 2
     for horizontal, fixed, start, stop in ((True, outer[1] + inset, x0 + TAP_END, x1 - TAP_END),
                                           (True, y1 + inset, x0 + TAP_END, x1 - TAP_END),

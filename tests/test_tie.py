@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from limber import layouts, rules, tie
+from limber import layouts, tie
 from limber.mag import Layout
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -25,6 +25,13 @@ class Arc:
 
 
 @dataclass
+class Flop:
+    clock: str                      # clocked_on, rising edge
+    data: str                       # next_state, a plain pin
+    modes: list                     # other inputs, held at each level as conditions
+
+
+@dataclass
 class Cell:
     name: str
     inputs: list
@@ -32,6 +39,7 @@ class Cell:
     max_load_pf: float
     trees: dict = field(default_factory=dict)
     arcs: list = field(default_factory=list)
+    flop: "Flop" = None
 
     def states(self):
         """Every assignment of the inputs, A = 0 first."""
@@ -67,7 +75,7 @@ def make_cell(name, entry):
     for key in ("inputs", "outputs", "max_load_pf"):
         if key not in entry:
             raise DescriptionError(f"{name}: no '{key}'")
-    unknown = set(entry) - {"inputs", "outputs", "max_load_pf"}
+    unknown = set(entry) - {"inputs", "outputs", "max_load_pf", "ff"}
     if unknown:
         raise DescriptionError(f"{name}: unknown keys {', '.join(sorted(unknown))}")
     inputs = list(entry["inputs"])
@@ -81,6 +89,9 @@ def make_cell(name, entry):
     if not isinstance(load, (int, float)) or not 0 < load < 10:
         raise DescriptionError(f"{name}: max_load_pf = {load!r} is not a load in pF")
     cell = Cell(name, inputs, outputs, float(load))
+    if "ff" in entry:
+        cell.flop = make_flop(name, inputs, outputs, entry["ff"])
+        return cell
     for output, text in outputs.items():
         try:
             tree = boolean.parse(text)
@@ -92,6 +103,20 @@ def make_cell(name, entry):
         cell.trees[output] = tree
         cell.arcs += arcs_of(inputs, output, tree)
     return cell
+
+
+def make_flop(name, inputs, outputs, ff):
+    if not isinstance(ff, dict) or set(ff) != {"clocked_on", "next_state"}:
+        raise DescriptionError(f"{name}: ff needs exactly clocked_on and next_state")
+    clock, data = ff["clocked_on"], ff["next_state"]
+    if clock not in inputs:
+        raise DescriptionError(f"{name}: clocked_on '{clock}' is not an input")
+    if data not in inputs or data == clock:
+        raise DescriptionError(f"{name}: next_state '{data}' must be an input other than the clock")
+    for output, text in outputs.items():
+        if text.strip() != "IQ":
+            raise DescriptionError(f"{name}: {output} = '{text}'; a flip-flop output must be IQ")
+    return Flop(clock, data, [pin for pin in inputs if pin not in (clock, data)])
 
 
 def load(path=DESCRIPTIONS):

@@ -330,7 +330,15 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
+def characterise_any(cell, corner, **options):
+    if cell.flop is not None:
+        from . import sequential
+        return sequential.characterise(cell, corner, **options)
+    return characterise(cell, corner, **options)
+
+
 def characterise_all(cells, corner_list, jobs=None, **options):
     pairs = [(cell, corner) for cell in cells for corner in corner_list]
+    pairs.sort(key=lambda pair: pair[0].flop is None)
     with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
-        return list(pool.map(lambda pair: characterise(*pair, **options), pairs))
+        return list(pool.map(lambda pair: characterise_any(*pair, **options), pairs))

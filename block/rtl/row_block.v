@@ -1,10 +1,14 @@
-// Sixteen limber_inv_1 stages in series from A to Y.
-module inv_chain (
+// Every row cell in use: sixteen limber_inv_1 in a chain and a four-stage shift register.
+module row_block (
   input  wire A,
-  output wire Y
+  output wire Y,
+  input  wire CLK,
+  input  wire D,
+  output wire Q
 );
 
   wire [14:0] link;
+  reg  [3:0]  shift;
 
   limber_inv_1 stage0 (.A(A), .Y(link[0]));
   limber_inv_1 stage1 (.A(link[0]), .Y(link[1]));
@@ -22,5 +26,11 @@ module inv_chain (
   limber_inv_1 stage13 (.A(link[12]), .Y(link[13]));
   limber_inv_1 stage14 (.A(link[13]), .Y(link[14]));
   limber_inv_1 stage15 (.A(link[14]), .Y(Y));
+
+  // mapped onto limber_dff_1 by dfflibmap
+  always @(posedge CLK)
+    shift <= {shift[2:0], D};
+
+  assign Q = shift[3];
 
 endmodule

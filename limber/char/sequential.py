@@ -1,0 +1,790 @@
+"""Flip-flops: clock-to-Q, setup and hold by clock-to-Q push-out, pulse width, power and leakage by state."""
+
+import itertools
+import json
+import shutil
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import boolean, corners, engine, waves
+from .engine import CharError
+
+# LIBRARY CONVENTIONS
+CONSTRAINT_SLEWS_NS = [0.04, 0.5]   # CLK and data slews of the 2 x 2 constraint tables
+PULSE_SLEW = 0                      # index into CONSTRAINT_SLEWS_NS of the pulse-width searches
+CONSTRAINT_LOAD = 2                 # load index of the constraint, pulse and power trials
+PUSH_OUT = 0.10                     # clock-to-Q growth that marks a constraint
+SEARCH_STEPS = 10
+
+# TRIAL TIMING
+FAST_SLEW_NS = 0.01                 # edges of the preamble
+PREAMBLE_RISE = 0.1e-9              # a clock pulse that loads the starting state
+PREAMBLE_FALL = 0.5e-9
+READY = 0.7e-9                      # inputs are free to move after this
+LEAD = 0.4e-9                       # settling time after the preamble
+PASS_LEAD = 0.8e-9                  # passing end of a search; the kit's low pulse at ss needs over 0.5 ns
+LATE = 0.1e-9                       # margin on the failing side
+GAP = 0.5e-9                        # between the two edges of a power trial
+# A latch's stacked nodes settle through femtoampere currents, for microseconds at tt and far
+# longer at ss, so the leakage trial runs on to 1 s. Gear's steps grow to 0.1 s, each close to
+# an operating point solved from the state before it, which keeps the stored level.
+LEAKAGE_STOP = 1.0
+LEAKAGE_STEP = 0.1
+MAX_STEP = 10e-12                   # within 0.2 ps of a 1 ps step on a kit flip-flop's clock-to-Q
+PRINT_STEP = 1e-12
+
+
+class SearchError(CharError):
+    pass
+
+
+# INPUT WAVEFORMS
+class Wave:
+    """A piecewise-linear input that starts at a level and then ramps."""
+
+    def __init__(self, level):
+        self.points = [(0.0, float(level))]
+
+    @property
+    def level(self):
+        return self.points[-1][1]
+
+    def ramp(self, start, ramp, level):
+        last_time, last_level = self.points[-1]
+        if start < last_time - 1e-18:
+            raise CharError(f"a ramp at {start:.4g} s starts before the wave's last point at {last_time:.4g} s")
+        if start > last_time:
+            self.points.append((start, last_level))
+        self.points.append((start + ramp, float(level)))
+        return self
+
+    def edge(self, middle, ramp, level):
+        """A full ramp whose 50% point is at middle."""
+        return self.ramp(middle - ramp / 2, ramp, level)
+
+    def pulse(self, middle, width, ramp, level):
+        """A pulse to level and back whose 50% points are width apart.
+
+        A pulse narrower than its ramp stops short of the rail, so its 50%
+        width is still the width asked for. A negative width peaks under 50%.
+        """
+        base = self.level
+        if width >= ramp:
+            self.edge(middle, ramp, level)
+            return self.edge(middle + width, ramp, base)
+        rising = (width + ramp) / 2
+        peak = base + (level - base) * rising / ramp
+        self.ramp(middle - ramp / 2, rising, peak)
+        return self.ramp(middle - ramp / 2 + rising, rising, base)
+
+    def spice(self, vdd):
+        return "[ " + " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in self.points) + " ]"
+
+
+def fast_ramp():
+    return engine.ramp_seconds(FAST_SLEW_NS)
+
+
+def preamble(flop, start_q, mode_levels):
+    """Inputs that load Q with start_q by one fast clock pulse, with modes held."""
+    fast = fast_ramp()
+    inputs = {pin: Wave(level) for pin, level in mode_levels.items()}
+    inputs[flop.data] = Wave(start_q)
+    clock = Wave(0)
+    clock.ramp(PREAMBLE_RISE, fast, 1).ramp(PREAMBLE_FALL, fast, 0)
+    inputs[flop.clock] = clock
+    return inputs
+
+
+def settle_time(load_pf):
+    return engine.SETTLE_S + engine.SETTLE_S_PER_PF * load_pf
+
+
+@dataclass
+class Trial:
+    kind: str
+    inputs: dict                    # pin: Wave, levels 0 to 1
+    load_pf: float
+    stop: float
+    info: dict = field(default_factory=dict)
+    file: str = ""
+    max_step: float = MAX_STEP
+    gmin: float = engine.TRAN_GMIN
+
+
+# TRIAL BUILDERS
+def clock_to_q_trial(flop, modes, clock_slew, load_pf, out_edge):
+    new = 1 if out_edge == "rise" else 0
+    fast = fast_ramp()
+    ramp = engine.ramp_seconds(clock_slew)
+    inputs = preamble(flop, 1 - new, modes)
+    inputs[flop.data].ramp(READY, fast, new)
+    middle = READY + fast + LEAD + engine.SETTLE_S_PER_PF * load_pf + ramp / 2
+    inputs[flop.clock].edge(middle, ramp, 1)
+    return Trial("clock_to_q", inputs, load_pf, middle + ramp / 2 + settle_time(load_pf),
+                 {"clock_after": middle - ramp / 2, "window": middle - ramp / 2 - LATE, "expect": new,
+                  "out_edge": out_edge, "after": {flop.clock: 1, flop.data: new, "IQ": new}})
+
+
+def bracket(kind, clock_slew, data_slew):
+    """Failing and passing ends of a search in seconds: the offset for setup and hold, the width for pulses."""
+    clock_ramp = engine.ramp_seconds(clock_slew)
+    data_ramp = engine.ramp_seconds(data_slew) if data_slew is not None else 0.0
+    half = (clock_ramp + data_ramp) / 2
+    if kind in ("setup", "hold"):
+        return -(half + LATE), half + PASS_LEAD
+    if kind in ("pulse_high", "pulse_low"):
+        return -clock_ramp / 2, clock_ramp + PASS_LEAD
+    raise CharError(f"unknown search kind '{kind}'")
+
+
+def constraint_trial(flop, modes, kind, clock_slew, data_slew, data_edge, offset, load_pf):
+    """One point of a setup or hold search.
+
+    Setup: data moves to its new level offset before the clock's 50% point,
+    and Q must take it. Hold: data moves away from the captured level offset
+    after the clock, and Q must keep the captured level.
+    """
+    fast = fast_ramp()
+    clock_ramp = engine.ramp_seconds(clock_slew)
+    data_ramp = engine.ramp_seconds(data_slew)
+    lo, hi = bracket(kind, clock_slew, data_slew)
+    new = 1 if data_edge == "rise" else 0
+    if kind == "setup":
+        expect = new
+        inputs = preamble(flop, 1 - new, modes)
+        middle = READY + data_ramp + hi + clock_ramp
+        inputs[flop.data].edge(middle - offset, data_ramp, new)
+    elif kind == "hold":
+        expect = 1 - new
+        inputs = preamble(flop, new, modes)
+        inputs[flop.data].ramp(READY, fast, expect)
+        middle = READY + fast + data_ramp + (-lo) + clock_ramp
+        inputs[flop.data].edge(middle + offset, data_ramp, new)
+    else:
+        raise CharError(f"'{kind}' is not setup or hold")
+    inputs[flop.clock].edge(middle, clock_ramp, 1)
+    last = middle + max(hi, -lo) + data_ramp + clock_ramp
+    return Trial(kind, inputs, load_pf, last + settle_time(load_pf),
+                 {"clock_after": middle - clock_ramp / 2, "expect": expect,
+                  "out_edge": "rise" if expect else "fall", "offset": offset})
+
+
+def pulse_trial(flop, modes, kind, clock_slew, new, width, load_pf):
+    """One point of a pulse-width search: Q must take the new level through a pulse of this width.
+
+    For a low pulse the clock first rises while data still holds the old
+    level, and data moves while the clock is high.
+    """
+    fast = fast_ramp()
+    ramp = engine.ramp_seconds(clock_slew)
+    inputs = preamble(flop, 1 - new, modes)
+    clock = inputs[flop.clock]
+    if kind == "pulse_high":
+        inputs[flop.data].ramp(READY, fast, new)
+        after = READY + fast + LEAD
+        capture = after + ramp / 2
+        clock.pulse(capture, width, ramp, 1)
+    elif kind == "pulse_low":
+        clock.ramp(READY, fast, 1)
+        inputs[flop.data].ramp(READY + fast + LEAD / 2, fast, new)
+        after = READY + 2 * fast + LEAD + ramp / 2
+        clock.pulse(after, width, ramp, 0)
+        capture = after + width
+    else:
+        raise CharError(f"'{kind}' is not pulse_high or pulse_low")
+    last = capture + bracket(kind, clock_slew, None)[1] + ramp
+    return Trial(kind, inputs, load_pf, last + settle_time(load_pf),
+                 {"clock_after": after, "expect": new, "out_edge": "rise" if new else "fall",
+                  "width": width})
+
+
+def clock_power_trial(flop, modes, clock_slew, level, load_pf):
+    """A clock pulse with data and Q held at one level: the clock pin's own energy and capacitance."""
+    fast = fast_ramp()
+    ramp = engine.ramp_seconds(clock_slew)
+    inputs = preamble(flop, level, modes)
+    rise = READY + fast + LEAD
+    fall = rise + ramp + GAP
+    inputs[flop.clock].ramp(rise, ramp, 1).ramp(fall, ramp, 0)
+    stop = fall + ramp + GAP
+    return Trial("clock_power", inputs, load_pf, stop,
+                 {"windows": {"rise": (rise - LATE, fall - LATE), "fall": (fall - LATE, stop)},
+                  "level": level, "slew_ns": clock_slew, "pin": flop.clock})
+
+
+def data_power_trial(flop, modes, data_slew, clock_level, load_pf):
+    """Data up and down with the clock held: the data pin's own energy and capacitance."""
+    fast = fast_ramp()
+    ramp = engine.ramp_seconds(data_slew)
+    inputs = preamble(flop, 0, modes)
+    if clock_level:
+        inputs[flop.clock].ramp(READY, fast, 1)
+    rise = READY + fast + LEAD
+    fall = rise + ramp + GAP
+    inputs[flop.data].ramp(rise, ramp, 1).ramp(fall, ramp, 0)
+    stop = fall + ramp + GAP
+    return Trial("data_power", inputs, load_pf, stop,
+                 {"windows": {"rise": (rise - LATE, fall - LATE), "fall": (fall - LATE, stop)},
+                  "clock": clock_level, "slew_ns": data_slew, "pin": flop.data})
+
+
+def leakage_trial(flop, modes, clock_level, data_level, state):
+    """Inputs held in one state, Q at state, for long enough that only leakage flows.
+
+    With the clock high, it rises before data moves, so that Q keeps state.
+    """
+    fast = fast_ramp()
+    inputs = preamble(flop, state, modes)
+    if clock_level:
+        inputs[flop.clock].ramp(READY, fast, 1)
+    inputs[flop.data].ramp(READY + fast + LEAD, fast, data_level)
+    return Trial("leakage", inputs, 0.0, LEAKAGE_STOP,
+                 {"state": {**modes, flop.clock: clock_level, flop.data: data_level, "IQ": state}},
+                 max_step=LEAKAGE_STEP, gmin=engine.LEAKAGE_GMIN)
+
+
+# MEASUREMENTS
+def final_level(data, node, vdd, settle=engine.THRESHOLDS["settle"]):
+    """0 or 1 for a node that ends within the settle band of a rail, None otherwise."""
+    value = data[f"v({node.lower()})"][-1]
+    if abs(value) <= settle * vdd:
+        return 0
+    if abs(value - vdd) <= settle * vdd:
+        return 1
+    return None
+
+
+def clock_to_q(data, flop, output, trial, vdd, thresholds=engine.THRESHOLDS):
+    """Delay and slew from the clock's 50% point to the output's, or None when Q ends wrong."""
+    edge = trial.info["out_edge"]
+    start = (1 - trial.info["expect"]) * vdd
+    before = waves.integral(data.time, data[f"v({output.lower()})"], trial.info["clock_after"] - LATE / 10,
+                            trial.info["clock_after"]) / (LATE / 10)
+    if abs(before - start) > thresholds["settle"] * vdd:
+        raise CharError(f"{output} is at {before:.3g} V when the clock edge starts, not settled at {start:.3g} V")
+    if final_level(data, output, vdd) != trial.info["expect"]:
+        return None
+    clock_time = waves.crossing(data.time, data[f"v({flop.clock.lower()})"], thresholds["input"] * vdd,
+                                "rise", after=trial.info["clock_after"])
+    values = data[f"v({output.lower()})"]
+    out_time = waves.crossing(data.time, values, thresholds["output"] * vdd, edge, after=clock_time)
+    low, high = thresholds["slew_low"] * vdd, thresholds["slew_high"] * vdd
+    if edge == "rise":
+        slew = waves.crossing(data.time, values, high, "rise", after=clock_time) - \
+            waves.crossing(data.time, values, low, "rise", after=clock_time)
+    else:
+        slew = waves.crossing(data.time, values, low, "fall", after=clock_time) - \
+            waves.crossing(data.time, values, high, "fall", after=clock_time)
+    return {"delay": out_time - clock_time, "slew": slew, "clock_time": clock_time, "out_time": out_time}
+
+
+def passes(result, reference, push_out=PUSH_OUT):
+    """A trial passes when Q ends right within the allowed clock-to-Q push-out."""
+    if reference is None:
+        raise SearchError("the passing end of the search did not capture, so there is no reference clock-to-Q")
+    if result is None:
+        return False
+    return result["delay"] <= (1 + push_out) * reference["delay"]
+
+
+class Search:
+    """Fixed-step bisection between a failing and a passing end; the answer is the passing bound."""
+
+    def __init__(self, name, fail_end, pass_end, steps=SEARCH_STEPS):
+        if fail_end == pass_end:
+            raise SearchError(f"{name}: both ends at {fail_end:.4g}")
+        self.name = name
+        self.fail_end = fail_end
+        self.pass_end = pass_end
+        self.steps = steps
+        self.done_steps = 0
+        self.bracketed = False
+
+    def check_bracket(self, fail_end_passed, pass_end_passed):
+        if fail_end_passed or not pass_end_passed:
+            raise SearchError(
+                f"{self.name}: the search does not bracket a push-out (the end at {self.fail_end * 1e12:.1f} ps "
+                f"{'passes' if fail_end_passed else 'fails'}, the end at {self.pass_end * 1e12:.1f} ps "
+                f"{'passes' if pass_end_passed else 'fails'})")
+        self.bracketed = True
+
+    @property
+    def done(self):
+        return self.done_steps >= self.steps
+
+    def midpoint(self):
+        if not self.bracketed:
+            raise SearchError(f"{self.name}: no bracket checked yet")
+        return (self.fail_end + self.pass_end) / 2
+
+    def update(self, passed):
+        if self.done:
+            raise SearchError(f"{self.name}: already took its {self.steps} steps")
+        middle = self.midpoint()
+        if passed:
+            self.pass_end = middle
+        else:
+            self.fail_end = middle
+        self.done_steps += 1
+
+    @property
+    def value(self):
+        if not self.done:
+            raise SearchError(f"{self.name}: stopped after {self.done_steps} of {self.steps} steps")
+        return self.pass_end
+
+
+def worst_edge(values):
+    """The edge with the largest value, and that value; ties go to the first edge named."""
+    if not values:
+        raise CharError("no edges to choose from")
+    for edge, value in values.items():
+        if not isinstance(value, (int, float)):
+            raise CharError(f"edge {edge} has no number ({value!r})")
+    edge = max(values, key=lambda name: values[name])
+    return edge, values[edge]
+
+
+def clip(data, window):
+    """A window whose end is the trial's stop time, moved onto ngspice's last point."""
+    start, stop = window
+    if stop > data.time[-1] and stop - data.time[-1] < 1e-12:
+        stop = data.time[-1]
+    return start, stop
+
+
+def window_energy(data, window, vdd, leakage_watts):
+    """Supply energy in a window, less the leakage over it."""
+    start, stop = clip(data, window)
+    energy = -vdd * sum(waves.integral(data.time, data[f"i({name})"], start, stop) for name in ("vvpwr", "vvpb"))
+    return energy - leakage_watts * (stop - start)
+
+
+def final_currents(data, sources):
+    return {source: data[f"i({source})"][-1] for source in sources}
+
+
+# DECK
+def deck(cell, corner, netlist, ports, trials, combined=None):
+    vdd = corner.vdd
+    supplies = {"VPWR": vdd, "VGND": 0.0, "VPB": vdd, "VNB": 0.0}
+    lines = [f"* {cell.name} sequential characterisation at {corner.name}", *corners.header(corner, combined),
+             f".include {Path(netlist).resolve()}",
+             f"xdut {' '.join(port.lower() for port in ports)} {cell.name}"]
+    for name, level in supplies.items():
+        lines.append(f"v{name.lower()} {name.lower()} 0 {level:g}")
+    for pin in cell.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
+    for output in cell.outputs:
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 1f")
+    lines.append(".option method=gear reltol=1e-4")
+    sources = [f"v{name.lower()}" for name in supplies] + [f"v{pin.lower()}" for pin in cell.inputs]
+    vectors = ([f"v({pin.lower()})" for pin in cell.inputs] + [f"v({out.lower()})" for out in cell.outputs]
+               + [f"i({source})" for source in sources])
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    gmin = None
+    for trial in trials:
+        if trial.gmin != gmin:
+            gmin = trial.gmin
+            lines.append(f"option gmin={gmin:g}")
+        if set(trial.inputs) != set(cell.inputs):
+            raise CharError(f"{trial.kind} trial drives {sorted(trial.inputs)}, not the inputs {cell.inputs}")
+        for pin in cell.inputs:
+            lines.append(f"alter @v{pin.lower()}[pwl] = {trial.inputs[pin].spice(vdd)}")
+        for output in cell.outputs:
+            lines.append(f"alter cload_{output.lower()} = {max(trial.load_pf, 1e-6) * 1e-12:.6g}")
+        lines.append(f"tran {PRINT_STEP:.6g} {trial.stop:.6g} 0 {trial.max_step:.6g}")
+        lines.append(f"wrdata {trial.file} {' '.join(vectors)}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", sources
+
+
+def run_round(cell, corner, netlist, ports, trials, folder, name, combined=None):
+    """One ngspice process for a list of trials; returns their waveforms and the CPU and wall seconds."""
+    round_folder = Path(folder) / name
+    round_folder.mkdir(parents=True)
+    for k, trial in enumerate(trials):
+        trial.file = f"trial_{k}.txt"
+    text, sources = deck(cell, corner, netlist, ports, trials, combined)
+    (round_folder / "char.sp").write_text(text)
+    _, cpu, wall = engine.run_ngspice(round_folder / "char.sp")
+    return [waves.read(round_folder / trial.file) for trial in trials], sources, cpu, wall
+
+
+# CHARACTERISATION
+def mode_states(flop):
+    for levels in itertools.product((0, 1), repeat=len(flop.modes)):
+        yield dict(zip(flop.modes, levels))
+
+
+def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, combined=None):
+    flop = cell.flop
+    if flop is None:
+        raise CharError(f"{cell.name} is not a flip-flop")
+    if len(cell.outputs) != 1:
+        raise CharError(f"{cell.name}: one output is supported, not {len(cell.outputs)}")
+    output = next(iter(cell.outputs))
+    started, python_cpu = time.monotonic(), time.thread_time()
+    netlist = Path(extracted) / f"{cell.name}.spice"
+    ports = engine.netlist_ports(netlist, cell.name)
+    needed = set(cell.inputs) | set(cell.outputs) | {"VPWR", "VGND", "VPB", "VNB"}
+    if set(ports) != needed:
+        raise CharError(f"{netlist}: ports {' '.join(ports)} differ from the description's "
+                        f"{' '.join(sorted(needed))}")
+    folder = Path(out) / "run" / cell.name / corner.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    vdd = corner.vdd
+    loads = engine.load_index(cell.max_load_pf)
+    load = loads[CONSTRAINT_LOAD]
+    cpu = wall = 0.0
+    rounds = 0
+
+    def run(trials, name):
+        nonlocal cpu, wall, rounds
+        data, sources, used, took = run_round(cell, corner, netlist, ports, trials, folder, name, combined)
+        cpu += used
+        wall += took
+        rounds += 1
+        return data, sources
+
+    # FIRST ROUND: TABLES, POWER, LEAKAGE AND SEARCH ENDS
+    first = []
+    searches = []
+    for modes in mode_states(flop):
+        for out_edge in ("rise", "fall"):
+            for i, slew in enumerate(engine.SLEW_INDEX_NS):
+                for j, load_pf in enumerate(loads):
+                    trial = clock_to_q_trial(flop, modes, slew, load_pf, out_edge)
+                    trial.info.update(modes=modes, i=i, j=j)
+                    first.append(trial)
+        for slew in engine.SLEW_INDEX_NS:
+            for level in (0, 1):
+                trial = clock_power_trial(flop, modes, slew, level, load)
+                trial.info["modes"] = modes
+                first.append(trial)
+                trial = data_power_trial(flop, modes, slew, level, load)
+                trial.info["modes"] = modes
+                first.append(trial)
+        for clock_level, data_level, state in itertools.product((0, 1), repeat=3):
+            trial = leakage_trial(flop, modes, clock_level, data_level, state)
+            trial.info["modes"] = modes
+            first.append(trial)
+        for kind in ("setup", "hold"):
+            for data_edge in ("rise", "fall"):
+                for i, clock_slew in enumerate(CONSTRAINT_SLEWS_NS):
+                    for j, data_slew in enumerate(CONSTRAINT_SLEWS_NS):
+                        fail_end, pass_end = bracket(kind, clock_slew, data_slew)
+                        search = Search(f"{kind} {data_edge} D at {boolean.condition(modes) or 'any mode'}, "
+                                        f"CLK {clock_slew} ns, D {data_slew} ns", fail_end, pass_end)
+                        search.info = {"kind": kind, "modes": modes, "edge": data_edge, "i": i, "j": j}
+                        search.make = (lambda offset, k=kind, m=modes, c=clock_slew, d=data_slew, e=data_edge:
+                                       constraint_trial(flop, m, k, c, d, e, offset, load))
+                        searches.append(search)
+        pulse_slew = CONSTRAINT_SLEWS_NS[PULSE_SLEW]
+        for kind in ("pulse_high", "pulse_low"):
+            for new in (1, 0):
+                fail_end, pass_end = bracket(kind, pulse_slew, None)
+                search = Search(f"{kind} to Q = {new} at {boolean.condition(modes) or 'any mode'}",
+                                fail_end, pass_end)
+                search.info = {"kind": kind, "modes": modes, "edge": "rise" if new else "fall"}
+                search.make = (lambda width, k=kind, m=modes, n=new:
+                               pulse_trial(flop, m, k, pulse_slew, n, width, load))
+                searches.append(search)
+    for search in searches:
+        for end in (search.fail_end, search.pass_end):
+            trial = search.make(end)
+            trial.info["search"] = search
+            first.append(trial)
+    data, sources = run(first, "round_0")
+
+    # LEAKAGE FIRST, SO THAT ENERGIES CAN DROP IT
+    leakage = {}
+    for trial, wave in zip(first, data):
+        if trial.kind != "leakage":
+            continue
+        currents = final_currents(wave, sources)
+        levels = {"vvpwr": vdd, "vvgnd": 0.0, "vvpb": vdd, "vvnb": 0.0}
+        levels.update({f"v{pin.lower()}": level * vdd for pin, level in trial.info["state"].items() if pin != "IQ"})
+        if final_level(wave, output, vdd) != trial.info["state"]["IQ"]:
+            raise CharError(f"{cell.name}: leakage trial did not hold IQ = {trial.info['state']['IQ']}")
+        leakage[tuple(sorted(trial.info["state"].items()))] = engine.leakage_power(currents, levels)
+
+    def leak(state):
+        return leakage[tuple(sorted(state.items()))]
+
+    # TABLES AND POWER
+    shape = (len(engine.SLEW_INDEX_NS), len(loads))
+    per_mode = {}
+    ends = {}
+    for trial, wave in zip(first, data):
+        if trial.kind == "leakage":
+            continue
+        if "search" in trial.info:
+            search = trial.info["search"]
+            ends.setdefault(id(search), {})[trial.info.get("offset", trial.info.get("width"))] = \
+                clock_to_q(wave, flop, output, trial, vdd)
+            continue
+        modes = trial.info["modes"]
+        entry = per_mode.setdefault(tuple(sorted(modes.items())), {"modes": modes})
+        if trial.kind == "clock_to_q":
+            result = clock_to_q(wave, flop, output, trial, vdd)
+            if result is None:
+                raise CharError(f"{cell.name}: Q did not take {trial.info['expect']} in a clock-to-Q trial")
+            edge = trial.info["out_edge"]
+            energy = window_energy(wave, (trial.info["window"], trial.stop), vdd, leak({**modes, **trial.info["after"]}))
+            if edge == "rise":
+                energy -= trial.load_pf * 1e-12 * vdd ** 2
+            for name, value in ((f"cell_{edge}", result["delay"] * 1e9), (f"{edge}_transition", result["slew"] * 1e9),
+                                (f"{edge}_energy_pj", energy * 1e12)):
+                entry.setdefault(name, engine.grid(*shape))[trial.info["i"]][trial.info["j"]] = value
+        elif trial.kind in ("clock_power", "data_power"):
+            pin = trial.info["pin"]
+            if trial.kind == "clock_power":
+                key = "clock"
+                held = {flop.data: trial.info["level"], "IQ": trial.info["level"]}
+                states = {"rise": {**held, flop.clock: 1}, "fall": {**held, flop.clock: 0}}
+            else:
+                key = f"data_clock_{trial.info['clock']}"
+                held = {flop.clock: trial.info["clock"], "IQ": 0}
+                states = {"rise": {**held, flop.data: 1}, "fall": {**held, flop.data: 0}}
+            if final_level(wave, output, vdd) != (trial.info.get("level", 0)):
+                raise CharError(f"{cell.name}: Q moved in a {trial.kind} trial")
+            slot = entry.setdefault(key, {"rise": {}, "fall": {}, "cap": {}})
+            for edge, window in trial.info["windows"].items():
+                energy = window_energy(wave, window, vdd, leak({**modes, **states[edge]}))
+                slot[edge].setdefault(trial.info["slew_ns"], []).append(energy * 1e12)
+                if trial.info["slew_ns"] == engine.SLEW_INDEX_NS[engine.CAP_SLEW]:
+                    charge = waves.integral(wave.time, wave[f"i(v{pin.lower()})"], *clip(wave, window))
+                    slot["cap"].setdefault(edge, []).append(abs(charge) / vdd * 1e12)
+
+    for search in searches:
+        found = ends.get(id(search), {})
+        if set(found) != {search.fail_end, search.pass_end}:
+            raise CharError(f"{search.name}: the ends were not both simulated")
+        reference = found[search.pass_end]
+        if reference is None:
+            raise SearchError(f"{search.name}: Q did not take the expected level at the passing end "
+                              f"({search.pass_end * 1e12:.1f} ps), so there is no reference clock-to-Q")
+        search.reference = reference
+        search.check_bracket(passes(found[search.fail_end], reference), passes(reference, reference))
+
+    # BISECTION ROUNDS
+    for step in range(SEARCH_STEPS):
+        trials = []
+        for search in searches:
+            trial = search.make(search.midpoint())
+            trial.info["search"] = search
+            trials.append(trial)
+        data, _ = run(trials, f"round_{step + 1}")
+        for trial, wave in zip(trials, data):
+            search = trial.info["search"]
+            search.update(passes(clock_to_q(wave, flop, output, trial, vdd), search.reference))
+
+    # RESULTS
+    modes_out = []
+    for key, entry in per_mode.items():
+        modes = entry["modes"]
+        tables = {}
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy_pj", "fall_energy_pj"):
+            table = entry.get(name)
+            if table is None or any(value is None for row in table for value in row):
+                raise CharError(f"{cell.name}: clock-to-Q {name} has unmeasured points")
+            tables[name] = table
+        constraints = {"setup": {}, "hold": {}}
+        pulse = {"pulse_high": {}, "pulse_low": {}}
+        for search in (s for s in searches if s.info["modes"] == modes):
+            info = search.info
+            if info["kind"] in constraints:
+                table = constraints[info["kind"]].setdefault(info["edge"], engine.grid(2, 2))
+                table[info["i"]][info["j"]] = search.value * 1e9
+            else:
+                pulse[info["kind"]][info["edge"]] = search.value * 1e9
+        energy = {}
+        for name, slot in ((k, v) for k, v in entry.items() if k == "clock" or k.startswith("data_clock_")):
+            energy[name] = {edge: [sum(slot[edge][slew]) / len(slot[edge][slew]) for slew in engine.SLEW_INDEX_NS]
+                            for edge in ("rise", "fall")}
+            energy[name]["capacitance_pf"] = {edge: max(values) for edge, values in slot["cap"].items()}
+        modes_out.append({
+            "when": boolean.condition(modes) if modes else "",
+            "clock_to_q": tables,
+            "setup": constraints["setup"], "hold": constraints["hold"],
+            "pulse_width": {kind: worst_edge(values)[1] for kind, values in pulse.items()},
+            "pulse_width_by_q_edge": pulse,
+            "energy": energy,
+        })
+
+    clock_caps = [m["energy"]["clock"]["capacitance_pf"] for m in modes_out]
+    data_caps = [m["energy"][f"data_clock_{level}"]["capacitance_pf"] for m in modes_out for level in (0, 1)]
+    pins = {flop.clock: {f"{edge}_capacitance_pf": max(c[edge] for c in clock_caps) for edge in ("rise", "fall")},
+            flop.data: {f"{edge}_capacitance_pf": max(c[edge] for c in data_caps) for edge in ("rise", "fall")}}
+    leakage_out = []
+    for state, watts in sorted(leakage.items()):
+        named = {output if pin == "IQ" else pin: level for pin, level in state}
+        leakage_out.append({"when": boolean.condition(named), "power_nw": watts * 1e9})
+    result = {
+        "cell": cell.name,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "netlist": str(netlist),
+        "thresholds": engine.THRESHOLDS,
+        "driver": "straight ramp, full swing in slew / (slew_high - slew_low)",
+        "index": {"slew_ns": engine.SLEW_INDEX_NS, "load_pf": loads, "constraint_slew_ns": CONSTRAINT_SLEWS_NS},
+        "ff": {"clocked_on": flop.clock, "next_state": flop.data, "modes": flop.modes},
+        "constraint": {"push_out": PUSH_OUT, "steps": SEARCH_STEPS, "load_pf": load,
+                       "pulse_slew_ns": CONSTRAINT_SLEWS_NS[PULSE_SLEW]},
+        "inputs": pins,
+        "outputs": {output: {"function": "IQ", "max_capacitance_pf": loads[-1]}},
+        "modes": modes_out,
+        "arcs": [],
+        "leakage": leakage_out,
+        "run": {"rounds": rounds, "searches": len(searches), "ngspice_cpu_s": round(cpu, 2),
+                "ngspice_wall_s": round(wall, 2), "cpu_s": round(cpu + time.thread_time() - python_cpu, 2),
+                "wall_s": round(time.monotonic() - started, 2), "folder": str(folder)},
+    }
+    result["run"]["trials"] = len(first) + SEARCH_STEPS * len(searches)
+    path = Path(out) / cell.name / f"{corner.name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+# SETUP SWEEP
+SWEEP_STEP = 2e-12
+SWEEP_LAST = 0.3e-9                 # latest data change before the clock in a sweep
+
+
+def sweep_offsets(clock_slew, data_slew, step=SWEEP_STEP, last=SWEEP_LAST):
+    """Data-to-clock offsets from the failing end of the setup bracket up to last, in steps."""
+    fail_end, pass_end = bracket("setup", clock_slew, data_slew)
+    last = min(last, pass_end)
+    count = int(round((last - fail_end) / step))
+    return [fail_end + k * step for k in range(count + 1)]
+
+
+def setup_sweep(cell, corner, data_edge, offsets, clock_slew, data_slew, load_pf, modes=None,
+                extracted=engine.EXTRACTED, out=engine.CHAR, combined=None):
+    """Clock-to-Q and data-to-Q against the data-to-clock offset, one trial an offset."""
+    flop = cell.flop
+    if flop is None:
+        raise CharError(f"{cell.name} is not a flip-flop")
+    modes = modes or {}
+    output = next(iter(cell.outputs))
+    netlist = Path(extracted) / f"{cell.name}.spice"
+    ports = engine.netlist_ports(netlist, cell.name)
+    fail_end, pass_end = bracket("setup", clock_slew, data_slew)
+    for offset in offsets:
+        if not fail_end <= offset <= pass_end:
+            raise CharError(f"offset {offset * 1e12:.1f} ps lies outside {fail_end * 1e12:.1f} to "
+                            f"{pass_end * 1e12:.1f} ps")
+    trials = [constraint_trial(flop, modes, "setup", clock_slew, data_slew, data_edge, offset, load_pf)
+              for offset in offsets]
+    label = data_edge + "".join(f"_{pin}{level}" for pin, level in sorted(modes.items()))
+    folder = Path(out) / "sweep" / cell.name / corner.name
+    if (folder / label).exists():
+        shutil.rmtree(folder / label)
+    data, _, cpu, wall = run_round(cell, corner, netlist, ports, trials, folder, label, combined)
+    points = []
+    for trial, wave in zip(trials, data):
+        result = clock_to_q(wave, flop, output, trial, corner.vdd)
+        offset = trial.info["offset"]
+        points.append({"offset_ns": offset * 1e9,
+                       "clock_to_q_ns": None if result is None else result["delay"] * 1e9,
+                       "d_to_q_ns": None if result is None else (result["delay"] + offset) * 1e9})
+    return {"points": points, "cpu_s": round(cpu, 2), "wall_s": round(wall, 2)}
+
+
+def minimum_d_to_q(points):
+    """The captured point of least data-to-Q delay; it must lie inside the sweep, not at an end."""
+    captured = [p for p in points if p.get("d_to_q_ns") is not None]
+    if not captured:
+        raise CharError("no point of the sweep captured the data")
+    best = min(captured, key=lambda p: p["d_to_q_ns"])
+    if best is captured[0] or best is captured[-1]:
+        raise CharError(f"the least data-to-Q delay lies at the sweep's end ({best['offset_ns'] * 1e3:.1f} ps), "
+                        "so the sweep does not bracket it")
+    return best
+
+
+def push_out_offset(points, push_out=PUSH_OUT):
+    """The least offset at which clock-to-Q is within push_out of its value at the sweep's latest offset.
+
+    The offset is interpolated between the last passing point and the first
+    failing one; a point that did not capture counts as failing at that point.
+    """
+    if len(points) < 2:
+        raise CharError("a sweep needs two points")
+    ordered = sorted(points, key=lambda p: p["offset_ns"])
+    reference = ordered[-1].get("clock_to_q_ns")
+    if reference is None:
+        raise CharError("the sweep's latest offset did not capture, so there is no reference clock-to-Q")
+    limit = (1 + push_out) * reference
+    for later, earlier in zip(reversed(ordered), list(reversed(ordered))[1:]):
+        delay = earlier.get("clock_to_q_ns")
+        if delay is not None and delay <= limit:
+            continue
+        if delay is None:
+            return later["offset_ns"]
+        share = (limit - later["clock_to_q_ns"]) / (delay - later["clock_to_q_ns"])
+        return later["offset_ns"] + share * (earlier["offset_ns"] - later["offset_ns"])
+    raise CharError("clock-to-Q never pushes out within the sweep")
+
+
+# ENERGY PER CLOCK CYCLE
+CYCLE_PERIOD = 4e-9
+CYCLES = 4                          # the first is left out as settling
+
+
+def cycle_trial(flop, modes, data, clock_slew, data_slew, load_pf, cycles=CYCLES, period=CYCLE_PERIOD):
+    """A running clock with data held at 0 or 1, or with data toggling a quarter period after each rising edge."""
+    fast = fast_ramp()
+    clock_ramp = engine.ramp_seconds(clock_slew)
+    data_ramp = engine.ramp_seconds(data_slew)
+    start_level = 0 if data == "toggle" else data
+    inputs = preamble(flop, start_level, modes)
+    first = READY + fast + LEAD + period / 4
+    level = start_level
+    for k in range(cycles):
+        rise = first + k * period
+        inputs[flop.clock].edge(rise, clock_ramp, 1).edge(rise + period / 2, clock_ramp, 0)
+        if data == "toggle":
+            level = 1 - level
+            inputs[flop.data].edge(rise + period / 4, data_ramp, level)
+    windows = [(first + k * period - period / 4, first + (k + 1) * period - period / 4) for k in range(1, cycles)]
+    return Trial("cycle", inputs, load_pf, windows[-1][1], {"windows": windows, "data": data})
+
+
+def cycle_energy(data, trial, output, vdd):
+    """Supply energy per cycle over the windows, less the load's CV2 for each rising Q."""
+    total = 0.0
+    rises = 0
+    values = data[f"v({output.lower()})"]
+    for window in trial.info["windows"]:
+        start, stop = clip(data, window)
+        total += window_energy(data, (start, stop), vdd, 0.0)
+        for k in range(1, len(data.time)):
+            if start <= data.time[k] <= stop and values[k - 1] < vdd / 2 <= values[k]:
+                rises += 1
+    total -= rises * trial.load_pf * 1e-12 * vdd ** 2
+    return total / len(trial.info["windows"])
+
+
+def cycle_energies(cell, corner, clock_slew, data_slew, load_pf, modes=None,
+                   extracted=engine.EXTRACTED, out=engine.CHAR, combined=None):
+    """Energy per clock cycle in pJ with data still (mean of 0 and 1) and with data toggling."""
+    flop = cell.flop
+    modes = modes or {}
+    output = next(iter(cell.outputs))
+    netlist = Path(extracted) / f"{cell.name}.spice"
+    ports = engine.netlist_ports(netlist, cell.name)
+    trials = [cycle_trial(flop, modes, data, clock_slew, data_slew, load_pf) for data in (0, 1, "toggle")]
+    label = "cycles" + "".join(f"_{pin}{level}" for pin, level in sorted(modes.items()))
+    folder = Path(out) / "sweep" / cell.name / corner.name
+    if (folder / label).exists():
+        shutil.rmtree(folder / label)
+    data, _, _, _ = run_round(cell, corner, netlist, ports, trials, folder, label, combined)
+    energies = [cycle_energy(wave, trial, output, corner.vdd) * 1e12 for trial, wave in zip(trials, data)]
+    return {"still_pj": (energies[0] + energies[1]) / 2, "toggle_pj": energies[2]}

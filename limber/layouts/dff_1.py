@@ -1,0 +1,304 @@
+"""limber_dff_1: transmission-gate master-slave flip-flop, rising edge."""
+
+from .. import pcells
+from .. import rules as r
+from . import template
+
+NAME = "limber_dff_1"
+SITES = 18
+
+# DEVICE ROWS
+NFET_Y = r.NFET_BOTTOM
+PFET_TOP = r.PFET_TOP
+GATE = r.L_MIN
+W_SMALL = 420
+W_NOUT = 520                        # output and clock inverters
+W_POUT = 720
+W_PMASTER = 630                     # master inverter pfet
+
+POLY_DIFF_SPACE = 75                # poly.4
+
+# Diffusion contacts. A strip that joins n to p (a wall) keeps its li an end enclosure past
+# each cut and li spacing clear of the rail li. A rail strip encloses its cut along x, so
+# its li stays low enough for the lower channel to pass over it.
+N_WALL_CUT = r.LI_RAIL_WIDTH // 2 + r.LI_SPACE + r.LI_ENCLOSURE_END
+P_WALL_CUT = r.CELL_HEIGHT - N_WALL_CUT - r.LICON
+N_RAIL_CUT = NFET_Y + r.LICON_DIFF_ENCLOSURE_END
+P_RAIL_CUT = PFET_TOP - r.LICON_DIFF_ENCLOSURE_END - r.LICON
+
+# Poly contacts sit in one row, with an li channel below and above it. The split gates of
+# a crossed pair jog at three poly levels under the p row.
+CONTACT_Y = r.POLY_BAND_Y
+CONTACT_LI_TOP = CONTACT_Y + r.LICON // 2 + r.LI_ENCLOSURE_END
+LOWER_CHANNEL = (N_RAIL_CUT + r.LICON + r.LI_SPACE, N_RAIL_CUT + r.LICON + r.LI_SPACE + r.LI_WIDTH)
+UPPER_CHANNEL = (CONTACT_LI_TOP + r.LI_SPACE, CONTACT_LI_TOP + r.LI_SPACE + r.LI_WIDTH)
+HIGH_JOG = (PFET_TOP - W_SMALL - POLY_DIFF_SPACE - GATE, PFET_TOP - W_SMALL - POLY_DIFF_SPACE)
+MID_JOG = (HIGH_JOG[0] - r.POLY_SPACE - GATE, HIGH_JOG[0] - r.POLY_SPACE)
+LOW_JOG = (MID_JOG[0] - r.POLY_SPACE - GATE, MID_JOG[0] - r.POLY_SPACE)
+MID_OFFSET = GATE + r.LICON_GATE_SPACE - r.LI_SPACE - r.LI_WIDTH // 2   # mid-jog contact from its gate
+
+# Clock buses on met1, one track each
+CLK_TRACK = 850
+CLKB_TRACK = 1530
+MCON_PAD = r.MCON // 2 + r.M1_ENCLOSURE_END
+BUS_HALF = r.M1_WIDTH // 2
+
+# The first crossed pair sits so that the leftmost poly contact's npc stays 0.135 um inside the
+# cell (npc.2 against a mirrored neighbour) and the CLK and D pins land on tracks.
+ORIGIN = 1050
+
+
+# DRAWING HELPERS
+def _half(width):
+    return width // 2
+
+
+def nfet(cell, x, w=W_SMALL, top_cap=True):
+    """An nfet gate at x with its poly end caps; the top cap is left to the caller when the gate runs on."""
+    cell.rect("scnfet", x, NFET_Y, x + GATE, NFET_Y + w)
+    cell.rect("poly", x, NFET_Y - r.POLY_ENDCAP, x + GATE, NFET_Y)
+    if top_cap:
+        cell.rect("poly", x, NFET_Y + w, x + GATE, NFET_Y + w + r.POLY_ENDCAP)
+    return NFET_Y + w
+
+
+def pfet(cell, x, w=W_SMALL, bottom_cap=True):
+    """A pfet gate at x hanging from the top of the p row."""
+    bottom = PFET_TOP - w
+    cell.rect("scpfet", x, bottom, x + GATE, PFET_TOP)
+    cell.rect("poly", x, PFET_TOP, x + GATE, PFET_TOP + r.POLY_ENDCAP)
+    if bottom_cap:
+        cell.rect("poly", x, bottom - r.POLY_ENDCAP, x + GATE, bottom)
+    return bottom
+
+
+def column(cell, x, nw=W_SMALL, pw=W_SMALL):
+    """An nfet and a pfet on one gate line."""
+    top = nfet(cell, x, nw, top_cap=False)
+    bottom = pfet(cell, x, pw, bottom_cap=False)
+    cell.rect("poly", x, top, x + GATE, bottom)
+
+
+def diffusion_cut(cell, kind, x, y):
+    """One diffusion contact with its lower left corner at (x, y)."""
+    cell.rect(kind + "c", x, y, x + r.LICON, y + r.LICON)
+
+
+def wall(cell, x):
+    """A drain shared by an nfet and a pfet, joined across the cell by one li strip."""
+    diffusion_cut(cell, "ndiff", x, N_WALL_CUT)
+    diffusion_cut(cell, "pdiff", x, P_WALL_CUT)
+    end = r.LI_ENCLOSURE_END
+    cell.rect("locali", x, N_WALL_CUT - end, x + r.LICON, P_WALL_CUT + r.LICON + end)
+
+
+def rail_strip(cell, left, right, n=True, p=True):
+    """Sources between two gate lines tied to VGND below and VPWR above, li enclosing the cut along x."""
+    end = r.LI_ENCLOSURE_END
+    x = (left + right - r.LICON) // 2 // r.GRID * r.GRID
+    if n:
+        diffusion_cut(cell, "ndiff", x, N_RAIL_CUT)
+        cell.rect("locali", x - end, 0, x + r.LICON + end, N_RAIL_CUT + r.LICON)
+    if p:
+        diffusion_cut(cell, "pdiff", x, P_RAIL_CUT)
+        cell.rect("locali", x - end, P_RAIL_CUT, x + r.LICON + end, r.CELL_HEIGHT)
+
+
+def gate_contact(cell, x, along_x=False):
+    """A poly contact in the contact row; along_x keeps its li low enough for a channel beneath."""
+    contact, boxes = pcells.poly_contact(x, CONTACT_Y, wide_x=False, li_along_x=along_x)
+    cell.add(contact)
+    return boxes
+
+
+def li_column(cell, x, y0, y1):
+    cell.rect("locali", x - _half(r.LI_WIDTH), y0, x + _half(r.LI_WIDTH), y1)
+
+
+def li_run(cell, x0, x1, channel):
+    cell.rect("locali", x0, channel[0], x1, channel[1])
+
+
+def bus_tap(cell, x, track):
+    """An mcon on li at (x, track) with its met1 landing."""
+    half = r.MCON // 2
+    cell.rect("viali", x - half, track - half, x + half, track + half)
+    cell.rect("metal1", x - MCON_PAD, track - half - r.M1_ENCLOSURE,
+              x + MCON_PAD, track + half + r.M1_ENCLOSURE)
+
+
+def bus(cell, x0, x1, track):
+    cell.rect("metal1", x0 - MCON_PAD, track - BUS_HALF, x1 + MCON_PAD, track + BUS_HALF)
+
+
+# CROSSED CLOCK PAIR
+def crossed_pair(cell, x, input_li, first_p_low=False, second_n_low=False):
+    """Two gate lines whose n and p halves take opposite clocks, as a latch's pass gate and keeper do.
+
+    The first n gate and the second p gate are one poly net (the mid jog), contacted just
+    left of the pair. The first p gate jogs high and left, over that contact and the input
+    wall (input_li is its left edge), to its own contact. The second n gate jogs low and right
+    to a contact past the pair. A contact marked low keeps its li in the contact row, so that
+    the lower channel can pass beneath it. Returns the x of the mid-jog, first-p and second-n
+    contacts.
+    """
+    second = x + GATE + 2 * r.LICON_GATE_SPACE + r.LICON
+    pad = _half(r.LICON) + r.LICON_POLY_ENCLOSURE
+    li_long = _half(r.LICON) + r.LI_ENCLOSURE_END
+
+    # gates
+    n_top = nfet(cell, x, top_cap=False)
+    p_bottom = pfet(cell, x, bottom_cap=False)
+    nfet(cell, second, top_cap=False)
+    pfet(cell, second, bottom_cap=False)
+
+    # mid jog, first n gate to second p gate
+    mid_x = x + MID_OFFSET
+    cell.rect("poly", x, n_top, x + GATE, MID_JOG[1])
+    cell.rect("poly", x, MID_JOG[0], second + GATE, MID_JOG[1])
+    cell.rect("poly", second, MID_JOG[0], second + GATE, p_bottom)
+    gate_contact(cell, mid_x)
+
+    # high jog, first p gate
+    half_li = li_long if first_p_low else _half(r.LI_WIDTH)
+    first_p_x = input_li - r.LI_SPACE - half_li
+    cell.rect("poly", x, HIGH_JOG[0], x + GATE, p_bottom)
+    cell.rect("poly", first_p_x - _half(GATE), HIGH_JOG[0], x + GATE, HIGH_JOG[1])
+    cell.rect("poly", first_p_x - _half(GATE), CONTACT_Y, first_p_x + _half(GATE), HIGH_JOG[0])
+    gate_contact(cell, first_p_x, along_x=first_p_low)
+
+    # low jog, second n gate
+    second_n_x = second + GATE + r.POLY_SPACE + pad
+    cell.rect("poly", second, n_top, second + GATE, LOW_JOG[1])
+    cell.rect("poly", second, LOW_JOG[0], second_n_x + pad, LOW_JOG[1])
+    cell.rect("poly", second_n_x - pad, LOW_JOG[0], second_n_x + pad, CONTACT_Y)
+    gate_contact(cell, second_n_x, along_x=second_n_low)
+    return mid_x, first_p_x, second_n_x
+
+
+# CELL
+def build():
+    cell = template.frame(NAME, SITES)
+
+    def at(x):
+        return ORIGIN + x
+
+    rail = 330                      # clears the master inverter's wider diffusion and a contact pad
+    li = _half(r.LI_WIDTH)
+    li_long = _half(r.LICON) + r.LI_ENCLOSURE_END
+    pad = _half(r.LICON) + r.LICON_POLY_ENCLOSURE
+
+    # MASTER: PASS GATE AND KEEPER, THEN ITS INVERTER
+    d_li = at(-475)
+    x0 = at(0)
+    wall(cell, d_li)
+    clkb_master, clk_master_p, clk_master_n = crossed_pair(cell, x0, d_li)
+    m_li = x0 + GATE + r.LICON_GATE_SPACE
+    wall(cell, m_li)
+
+    x_mb = clk_master_n + pad + r.POLY_SPACE
+    mb_contact = clk_master_n + 2 * pad + r.POLY_SPACE
+    column(cell, x_mb)
+    gate_contact(cell, mb_contact)
+    rail_strip(cell, x_mb + GATE, x_mb + GATE + rail)
+
+    x_m = x_mb + GATE + rail
+    m_contact = mb_contact + 2 * pad + r.POLY_SPACE
+    column(cell, x_m, pw=W_PMASTER)
+    gate_contact(cell, m_contact, along_x=True)
+
+    # SLAVE
+    slave_p_x = m_contact + 2 * li_long + r.LI_SPACE
+    mb_li = slave_p_x + li_long + r.LI_SPACE
+    wall(cell, mb_li)
+    x4 = mb_li + r.LICON + r.LI_SPACE + li - MID_OFFSET
+    clk_slave_n, clkb_slave_p, clkb_slave_n = crossed_pair(
+        cell, x4, mb_li, first_p_low=True, second_n_low=True)
+    s_li = x4 + GATE + r.LICON_GATE_SPACE
+    wall(cell, s_li)
+
+    sb_contact = clkb_slave_n + 2 * li_long + r.LI_SPACE
+    x_sb = sb_contact - pad
+    column(cell, x_sb)
+    gate_contact(cell, sb_contact, along_x=True)
+    s_contact = sb_contact + 2 * pad + r.POLY_SPACE
+    x_s = s_contact - pad
+    rail_strip(cell, x_sb + GATE, x_s)
+    column(cell, x_s)
+    gate_contact(cell, s_contact)
+    sb_li = s_contact + li + r.LI_SPACE
+    wall(cell, sb_li)
+    first_end = sb_li + r.LICON + r.LICON_DIFF_ENCLOSURE
+
+    # OUTPUT AND CLOCK INVERTERS
+    second_start = first_end + r.DIFF_SPACE
+    q_li = second_start + r.LICON_DIFF_ENCLOSURE
+    wall(cell, q_li)
+    x_q = q_li + r.LICON + r.LICON_GATE_SPACE
+    column(cell, x_q, nw=W_NOUT, pw=W_POUT)
+    clk_contact = x_q + GATE + r.POLY_SPACE + pad
+    cb_li = clk_contact + li + r.LI_SPACE
+    x_clk = cb_li - r.LICON_GATE_SPACE - GATE
+    rail_strip(cell, x_q + GATE, x_clk)
+    column(cell, x_clk, nw=W_NOUT, pw=W_POUT)
+    gate_contact(cell, clk_contact)
+    wall(cell, cb_li)
+    second_end = cb_li + r.LICON + r.LICON_DIFF_ENCLOSURE
+
+    # S poly runs under the SB and Q walls to the output inverter
+    cell.rect("poly", s_contact, CONTACT_Y - _half(GATE), x_q + GATE, CONTACT_Y + _half(GATE))
+
+    # DIFFUSION
+    first_start = d_li - r.LICON_DIFF_ENCLOSURE
+    cell.rect("ndiff", first_start, NFET_Y, first_end, NFET_Y + W_SMALL)
+    cell.rect("pdiff", first_start, PFET_TOP - W_SMALL, first_end, PFET_TOP)
+    cell.rect("pdiff", x_m - r.SD_EXTENSION, PFET_TOP - W_PMASTER, x_m + GATE + r.SD_EXTENSION,
+              PFET_TOP)
+    cell.rect("ndiff", second_start, NFET_Y, second_end, NFET_Y + W_NOUT)
+    cell.rect("pdiff", second_start, PFET_TOP - W_POUT, second_end, PFET_TOP)
+
+    # LI ROUTES
+    # M to the master inverter over the contact row, MB back under it
+    li_run(cell, m_li, m_contact + li, UPPER_CHANNEL)
+    li_column(cell, m_contact, CONTACT_Y, UPPER_CHANNEL[1])
+    li_column(cell, mb_contact, LOWER_CHANNEL[0], CONTACT_Y)
+    li_run(cell, mb_contact - li, mb_li + r.LICON, LOWER_CHANNEL)
+    # S to the slave inverter under the contact row, SB back over it
+    li_run(cell, s_li, s_contact + li, LOWER_CHANNEL)
+    li_column(cell, s_contact, LOWER_CHANNEL[0], CONTACT_Y)
+    li_column(cell, sb_contact, CONTACT_Y, UPPER_CHANNEL[1])
+    li_run(cell, sb_contact - li, sb_li + r.LICON, UPPER_CHANNEL)
+
+    # CLOCK BUSES
+    # The CLK bus lands on the pin's own li at the pin track, not over the master's p gate, so
+    # that its pad stays 0.14 um clear of a via on the D pin (a corner 4 nm short otherwise).
+    ys = r.pin_tracks_y()
+    xs = r.pin_tracks_x(cell.width)
+    clk_pin = xs[0]
+    clk_taps = [clk_pin, clk_master_n, clk_slave_n, clk_contact]
+    clkb_taps = [clkb_master, clkb_slave_p, clkb_slave_n]
+    low = CLK_TRACK - _half(r.MCON)
+    high = CLKB_TRACK + _half(r.MCON)
+    for x in clk_taps[1:]:
+        li_column(cell, x, low, CONTACT_Y)
+    for x in clk_taps:
+        bus_tap(cell, x, CLK_TRACK)
+    for x in clkb_taps:
+        li_column(cell, x, CONTACT_Y, high)
+        bus_tap(cell, x, CLKB_TRACK)
+    bus_tap(cell, cb_li + li, CLKB_TRACK)
+    bus(cell, min(clk_taps), max(clk_taps), CLK_TRACK)
+    bus(cell, min(clkb_taps), cb_li + li, CLKB_TRACK)
+
+    # PINS
+    half = _half(r.LI_WIDTH)
+    cell.rect("locali", clk_pin - half, ys[0] - half, clk_master_p + li, CONTACT_Y)
+    d_pin = xs[1]
+    cell.rect("locali", d_li, ys[0] - half, d_pin + half, ys[0] + half)
+    q_pin = min(x for x in xs if x - half > q_li)
+    cell.rect("locali", q_li, ys[2] - half, q_pin + half, ys[2] + half)
+    template.pin(cell, "locali", clk_pin, ys[0], "CLK", 1, "input")
+    template.pin(cell, "locali", d_pin, ys[0], "D", 2, "input")
+    template.pin(cell, "locali", q_pin, ys[2], "Q", 3, "output")
+    template.supply_labels(cell, 4)
+    return cell

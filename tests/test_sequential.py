@@ -1,0 +1,266 @@
+import pytest
+
+from limber.char import corners, describe, engine, sequential, waves
+from limber.char.sequential import CharError, Search, SearchError, Wave
+
+VDD = 1.8
+FLOP = describe.Flop("CLK", "D", [])
+
+
+# INPUT WAVEFORMS
+def test_wave_ramps_in_order():
+    wave = Wave(0).ramp(1e-9, 0.1e-9, 1).ramp(2e-9, 0.1e-9, 0)
+    assert [t for t, _ in wave.points] == pytest.approx([0.0, 1e-9, 1.1e-9, 2e-9, 2.1e-9])
+    assert [v for _, v in wave.points] == [0.0, 0.0, 1.0, 1.0, 0.0]
+    assert wave.spice(VDD).startswith("[ 0 0 1e-09 0 1.1e-09 1.8")
+
+
+def test_wave_refuses_overlapping_ramps():
+    wave = Wave(0).ramp(1e-9, 0.5e-9, 1)
+    with pytest.raises(CharError, match="starts before"):
+        wave.ramp(1.2e-9, 0.1e-9, 0)
+
+
+@pytest.mark.parametrize("width", [0.3e-9, 0.05e-9, 0.01e-9])
+def test_pulse_width_at_half_swing(width):
+    wave = Wave(0).pulse(1e-9, width, 0.1e-9, 1)
+    times = [t for t, _ in wave.points]
+    levels = [v for _, v in wave.points]
+    up = waves.crossing(times, levels, 0.5, "rise")
+    down = waves.crossing(times, levels, 0.5, "fall")
+    assert up == pytest.approx(1e-9)
+    assert down - up == pytest.approx(width)
+
+
+def test_negative_pulse_stays_under_half_swing():
+    wave = Wave(0).pulse(1e-9, -0.05e-9, 0.1e-9, 1)
+    assert max(v for _, v in wave.points) == pytest.approx(0.25)
+
+
+# BISECTION
+def run_search(threshold, fail_end=-0.2e-9, pass_end=0.5e-9, steps=10):
+    search = Search("test", fail_end, pass_end, steps)
+    search.check_bracket(fail_end >= threshold, pass_end >= threshold)
+    while not search.done:
+        search.update(search.midpoint() >= threshold)
+    return search
+
+
+def test_search_finds_passing_bound():
+    search = run_search(0.0731e-9)
+    resolution = 0.7e-9 / 2 ** 10
+    assert 0.0731e-9 <= search.value <= 0.0731e-9 + resolution
+
+
+def test_search_without_bracket_fails():
+    with pytest.raises(SearchError, match="does not bracket"):
+        run_search(-0.3e-9)                 # the failing end passes too
+    with pytest.raises(SearchError, match="does not bracket"):
+        run_search(0.6e-9)                  # the passing end fails
+
+
+def test_search_gives_no_value_early():
+    search = Search("early", 0.0, 1e-9, steps=4)
+    with pytest.raises(SearchError, match="no bracket"):
+        search.midpoint()
+    search.check_bracket(False, True)
+    search.update(True)
+    with pytest.raises(SearchError, match="stopped after 1 of 4"):
+        search.value
+
+
+def test_search_refuses_extra_steps():
+    search = run_search(0.1e-9, steps=2)
+    with pytest.raises(SearchError, match="already took"):
+        search.update(True)
+
+
+def test_search_needs_two_ends():
+    with pytest.raises(SearchError, match="both ends"):
+        Search("flat", 1e-9, 1e-9)
+
+
+# PUSH-OUT
+def test_push_out_limit_either_side():
+    reference = {"delay": 100e-12}
+    assert sequential.passes({"delay": 109.9e-12}, reference)
+    assert not sequential.passes({"delay": 110.1e-12}, reference)
+    assert not sequential.passes(None, reference)
+
+
+def test_push_out_without_reference_fails():
+    with pytest.raises(SearchError, match="no reference"):
+        sequential.passes({"delay": 1e-10}, None)
+
+
+# WORST EDGE
+@pytest.mark.parametrize("values, expected", [
+    ({"rise": 0.051, "fall": 0.103}, ("fall", 0.103)),
+    ({"rise": 0.103, "fall": 0.051}, ("rise", 0.103)),
+    ({"rise": -0.02, "fall": -0.04}, ("rise", -0.02)),
+    ({"fall": -0.04, "rise": -0.02}, ("rise", -0.02))])
+def test_worst_edge_both_orders(values, expected):
+    assert sequential.worst_edge(values) == expected
+
+
+@pytest.mark.parametrize("values", [{}, {"rise": None, "fall": 0.1}, {"rise": "0.1", "fall": 0.1}])
+def test_worst_edge_garbled_fails(values):
+    with pytest.raises(CharError):
+        sequential.worst_edge(values)
+
+
+# SWEEP ANALYSIS
+def sweep(threshold_ns=0.05):
+    """A clock-to-Q that grows as the offset nears a capture threshold."""
+    points = []
+    for k in range(-20, 101):
+        offset = k * 0.005
+        if offset < threshold_ns:
+            points.append({"offset_ns": offset, "clock_to_q_ns": None, "d_to_q_ns": None})
+            continue
+        delay = 0.3 + 0.002 / (offset - threshold_ns + 0.004)
+        points.append({"offset_ns": offset, "clock_to_q_ns": delay, "d_to_q_ns": delay + offset})
+    return points
+
+
+def test_minimum_d_to_q_inside_sweep():
+    best = sequential.minimum_d_to_q(sweep())
+    # d/ds (s + 0.002 / (s - 0.046)) = 0 at s = 0.046 + sqrt(0.002)
+    assert best["offset_ns"] == pytest.approx(0.046 + 0.002 ** 0.5, abs=0.003)
+
+
+def test_minimum_d_to_q_at_an_end_fails():
+    points = [{"offset_ns": k * 0.01, "clock_to_q_ns": 0.3, "d_to_q_ns": 0.3 + k * 0.01} for k in range(10)]
+    with pytest.raises(CharError, match="does not bracket"):
+        sequential.minimum_d_to_q(points)
+    with pytest.raises(CharError, match="no point"):
+        sequential.minimum_d_to_q([{"offset_ns": 0.0, "clock_to_q_ns": None, "d_to_q_ns": None}])
+
+
+def test_push_out_offset_interpolates():
+    points = sweep()
+    reference = points[-1]["clock_to_q_ns"]
+    found = sequential.push_out_offset(points)
+    limit = 1.1 * reference
+    # clock-to-Q reaches the limit at offset = 0.046 + 0.002 / (limit - 0.3)
+    assert found == pytest.approx(0.046 + 0.002 / (limit - 0.3), abs=0.001)
+
+
+def test_push_out_offset_without_push_out_fails():
+    flat = [{"offset_ns": k * 0.01, "clock_to_q_ns": 0.3, "d_to_q_ns": 0.3 + k * 0.01} for k in range(10)]
+    with pytest.raises(CharError, match="never pushes out"):
+        sequential.push_out_offset(flat)
+    broken = flat[:-1] + [{"offset_ns": 0.5, "clock_to_q_ns": None, "d_to_q_ns": None}]
+    with pytest.raises(CharError, match="no reference"):
+        sequential.push_out_offset(broken)
+
+
+def test_push_out_at_first_failed_capture():
+    points = [{"offset_ns": 0.0, "clock_to_q_ns": None, "d_to_q_ns": None},
+              {"offset_ns": 0.01, "clock_to_q_ns": 0.31, "d_to_q_ns": 0.32},
+              {"offset_ns": 0.02, "clock_to_q_ns": 0.30, "d_to_q_ns": 0.32}]
+    assert sequential.push_out_offset(points) == pytest.approx(0.01)
+
+
+# CLOCK-TO-Q ON A WAVEFORM
+def flop_waves(q_start, q_end, q_cross=1.35e-9):
+    time = [0.0, 1.0e-9, 1.2e-9, q_cross - 0.05e-9, q_cross + 0.05e-9, 3e-9]
+    clock = [0.0, 0.0, VDD, VDD, VDD, VDD]
+    out = [q_start, q_start, q_start, q_start, q_end, q_end]
+    return waves.Waves(time, {"v(clk)": clock, "v(d)": [VDD] * 6, "v(q)": out})
+
+
+def trial(expect):
+    return sequential.Trial("setup", {}, 0.0, 3e-9, {"clock_after": 0.9e-9, "expect": expect,
+                                                      "out_edge": "rise" if expect else "fall"})
+
+
+def test_clock_to_q_measures_from_clock_middle():
+    result = sequential.clock_to_q(flop_waves(0.0, VDD), FLOP, "Q", trial(1), VDD)
+    assert result["delay"] == pytest.approx(1.35e-9 - 1.1e-9)
+    assert result["slew"] == pytest.approx(0.06e-9)
+
+
+def test_clock_to_q_of_wrong_capture_is_none():
+    assert sequential.clock_to_q(flop_waves(0.0, 0.0), FLOP, "Q", trial(1), VDD) is None
+
+
+@pytest.mark.parametrize("q_start", [1.0, VDD])
+def test_clock_to_q_from_an_unsettled_start_fails(q_start):
+    with pytest.raises(CharError, match="not settled"):
+        sequential.clock_to_q(flop_waves(q_start, VDD), FLOP, "Q", trial(1), VDD)
+
+
+def test_final_level_between_rails_is_none():
+    data = waves.Waves([0.0, 1e-9], {"v(q)": [0.0, 0.9]})
+    assert sequential.final_level(data, "Q", VDD) is None
+
+
+# BRACKETS AND TRIALS
+def test_bracket_kinds():
+    fail_end, pass_end = sequential.bracket("setup", 0.04, 0.04)
+    assert fail_end < 0 < pass_end
+    with pytest.raises(CharError, match="unknown search kind"):
+        sequential.bracket("recovery", 0.04, 0.04)
+
+
+def test_setup_trial_data_moves_before_clock():
+    trial = sequential.constraint_trial(FLOP, {}, "setup", 0.04, 0.04, "rise", 0.1e-9, 0.007)
+    data = trial.inputs["D"].points
+    clock = trial.inputs["CLK"].points
+    data_middle = (data[-2][0] + data[-1][0]) / 2
+    clock_middle = (clock[-2][0] + clock[-1][0]) / 2
+    assert clock_middle - data_middle == pytest.approx(0.1e-9)
+    assert trial.info["expect"] == 1 and data[0][1] == 0
+
+
+def test_hold_trial_keeps_captured_level():
+    trial = sequential.constraint_trial(FLOP, {}, "hold", 0.04, 0.5, "rise", 0.05e-9, 0.007)
+    data = trial.inputs["D"].points
+    clock = trial.inputs["CLK"].points
+    assert trial.info["expect"] == 0 and data[0][1] == 1
+    data_middle = (data[-2][0] + data[-1][0]) / 2
+    clock_middle = (clock[-2][0] + clock[-1][0]) / 2
+    assert data_middle - clock_middle == pytest.approx(0.05e-9)
+
+
+def test_trial_needs_every_input():
+    cell = describe.make_cell("ff", {"inputs": ["CLK", "D"], "outputs": {"Q": "IQ"},
+                                     "ff": {"clocked_on": "CLK", "next_state": "D"}, "max_load_pf": 0.1})
+    trial = sequential.Trial("leakage", {"CLK": Wave(0)}, 0.0, 1e-9)
+    with pytest.raises(CharError, match="not the inputs"):
+        sequential.deck(cell, corners.Corner("tt_025C_1v80", "tt", 1.8, 25), "x.spice", ["CLK", "D", "Q"], [trial])
+
+
+# DESCRIPTIONS
+@pytest.mark.parametrize("ff, message", [
+    ({"clocked_on": "CK", "next_state": "D"}, "not an input"),
+    ({"clocked_on": "CLK", "next_state": "CLK"}, "other than the clock"),
+    ({"clocked_on": "CLK"}, "exactly"),
+    ("CLK", "exactly")])
+def test_bad_flop_description_fails(ff, message):
+    with pytest.raises(describe.DescriptionError, match=message):
+        describe.make_cell("ff", {"inputs": ["CLK", "D"], "outputs": {"Q": "IQ"}, "ff": ff, "max_load_pf": 0.1})
+
+
+def test_flop_output_must_be_state():
+    with pytest.raises(describe.DescriptionError, match="must be IQ"):
+        describe.make_cell("ff", {"inputs": ["CLK", "D"], "outputs": {"Q": "D"},
+                                  "ff": {"clocked_on": "CLK", "next_state": "D"}, "max_load_pf": 0.1})
+
+
+def test_flop_modes_are_other_inputs():
+    cell = describe.make_cell("sdcff", {"inputs": ["CLK", "D", "SDC"], "outputs": {"Q": "IQ"},
+                                        "ff": {"clocked_on": "CLK", "next_state": "D"}, "max_load_pf": 0.1})
+    assert cell.flop.modes == ["SDC"] and cell.arcs == []
+    assert list(sequential.mode_states(cell.flop)) == [{"SDC": 0}, {"SDC": 1}]
+
+
+def test_not_a_flop_fails():
+    cell = describe.make_cell("inv", {"inputs": ["A"], "outputs": {"Y": "!A"}, "max_load_pf": 0.1})
+    with pytest.raises(CharError, match="not a flip-flop"):
+        sequential.characterise(cell, None)
+
+
+def test_load_index_shared_with_combinational():
+    assert engine.load_index(0.1)[sequential.CONSTRAINT_LOAD] == pytest.approx(0.007071, rel=1e-3)

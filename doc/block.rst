@@ -1,11 +1,16 @@
 Routed block
 ============
 
-The first routed block, ``inv_chain``, is a chain of sixteen ``limber_inv_1``
-stages from input port ``A`` to output port ``Y``. The RTL instantiates every
-stage by name, so Yosys keeps the chain as written. The block shows that our
-row cells go through synthesis, placement, routing and GDS with the kit's
-tools, and that the result passes signoff's routed check.
+The routed block ``row_block`` holds every row cell built so far. A chain of
+sixteen ``limber_inv_1`` stages runs from input port ``A`` to output port
+``Y``, and a four-stage shift register of ``limber_dff_1`` runs from ``D`` to
+``Q`` on ``CLK``. The RTL instantiates every inverter by name, so Yosys keeps
+the chain as written, and the shift register is a plain ``always`` block that
+``dfflibmap`` maps onto ``limber_dff_1``. The synthesis script stops unless it
+finds exactly 16 inverters and 4 flip-flops. The block shows that our row cells
+go through synthesis, placement, routing and GDS with the kit's tools, and that
+the result passes signoff's routed check. It will give way to the detector and
+Johnson divider block.
 
 Running the flow
 ----------------
@@ -16,7 +21,7 @@ From the repository's root::
 
 The rules live in ``block/block.mk``, which the top Makefile includes. The
 target builds the cell views first (``make views``) and then runs Yosys,
-OpenROAD and Magic in turn. Each run empties ``build/block/inv_chain/`` first
+OpenROAD and Magic in turn. Each run empties ``build/block/row_block/`` first
 and writes everything there.
 
 .. list-table::
@@ -24,19 +29,19 @@ and writes everything there.
 
    * - Step
      - Source
-     - Result in ``build/block/inv_chain/``
+     - Result in ``build/block/row_block/``
    * - synthesis
-     - ``block/synth.tcl``, ``block/rtl/inv_chain.v``
-     - ``inv_chain.v``, ``synth_stat.txt``
+     - ``block/synth.tcl``, ``block/rtl/row_block.v``
+     - ``row_block.v``, ``synth_stat.txt``
    * - floorplan, taps, power grid, placement, routing, fill
      - ``block/flow.tcl``
-     - ``inv_chain.odb``, ``inv_chain.def``, ``drt.rpt``, ``drt.count``, ``figures.txt``
+     - ``row_block.odb``, ``row_block.def``, ``drt.rpt``, ``drt.count``, ``figures.txt``
    * - routing check
      - ``block/drt_check.py``
      - pass or fail
    * - GDS
      - ``block/gds.tcl``
-     - ``inv_chain.gds``
+     - ``row_block.gds``
 
 Yosys reads the typical Liberty from ``BLOCK_LIBERTY`` (default
 ``build/lib/limber_tt_025C_1v80.lib``), and the target stops with a message
@@ -62,11 +67,12 @@ Floorplan
    * - core
      - 23.92 x 23.80 um (52 sites by 10 rows of ``limber_site``), corner at (2.76, 2.38) um
    * - utilisation
-     - 12.7% (inverters and taps over the row area)
+     - 26.5% (inverters, flip-flops and taps over the row area)
    * - tracks
      - the kit's offsets and pitches, from the sky130hd platform's track script
    * - ports
-     - ``A`` and ``Y`` on met2 at the die edge, placed by ``place_pins``
+     - ``A``, ``Y``, ``CLK``, ``D`` and ``Q`` on met2 and met3 at the die edge,
+       placed by ``place_pins``
 
 The core corner sits on whole sites and rows from the die origin.
 ``initialize_floorplan`` snaps the core to the row height anyway, and only on
@@ -84,12 +90,11 @@ rounded down to whole microns. The margin is needed because ``tapcell`` puts
 the first tap of a row about one distance from the row start, nothing nearer
 ties a cell at that end, and LU.2 and LU.3 are strict bounds.
 
-The final run placed 6 taps, one in each even row and one in the top row, each
-13.8 um from the row start. The same flow with the distance set to 15 and to
-16 um also passed the routed check. Global placement put the inverters between
-5.5 um and 18 um from the row start and left both ends of every row to fillers,
-which hold no diffusion, so this block does not exercise the margin. It will
-matter once cells reach a row start.
+The first inverter-only run placed 6 taps, one in each even row and one in the
+top row, each 13.8 um from the row start, and the same flow with the distance
+set to 15 and to 16 um also passed the routed check. Global placement left both
+ends of every row to fillers, which hold no diffusion, so that block did not
+exercise the margin. It will matter once cells reach a row start.
 
 Power grid
 ----------
@@ -115,8 +120,12 @@ Routing and fill
 - Signal routing uses met1 to met5 (``set_routing_layers -signal met1-met5``).
   The installed OpenROAD refuses ``detailed_route -bottom_routing_layer``
   (DRT-0509).
-- The li1 pins are reached from met1 through ``L1M1_PR_MR`` vias (32 in the
+- The li1 pins are reached from met1 through ``L1M1_PR_MR`` vias (40 in the
   final run).
+- A first run with ``limber_dff_1`` stopped in pin access (DRT-0073, no access
+  point for ``D``): the CLK bus's met1 landing sat 0.136 um, corner to corner,
+  from the met1 of a via on the D pin, against 0.14 um. The landing now sits on
+  the CLK pin's own li1, clear of it.
 - After routing, ``limber_fill_1`` fills every empty site, because an empty
   site breaks the n-well (nwell.1, nwell.2a). The flow then checks that the
   cells cover the whole row area.
@@ -146,31 +155,32 @@ this stage.
    * - Figure
      - Value
      - Command
-   * - ``limber_inv_1``, ``limber_tap_1``, ``limber_fill_1``
-     - 16, 6, 454
+   * - ``limber_inv_1``, ``limber_dff_1``, ``limber_tap_1``, ``limber_fill_1``
+     - 16, 4, 6, 382
      - ``make block`` (``figures.txt``)
    * - detailed-routing violations
      - 0
      - ``make block`` (``drt.count``, ``drt.rpt``)
    * - wall time on 2 cores
-     - 4.0 s
+     - 7.2 s
      - ``/usr/bin/time taskset -c 0,1 make block``, including ``make views``
    * - routed check
-     - pass, 6 of 6 items (each cell as drawn, LVS with 32 devices, DRC in Magic and KLayout)
-     - ``signoff run signoff/limber.toml --only routed`` with the ``[routed]`` section below
+     - pass, 7 of 7 items (each cell as drawn, LVS with 112 devices, DRC in Magic and KLayout)
+     - ``signoff run signoff/limber.toml`` at commit ``c751342``, with the ``[routed]`` section below
 
 The block's results are named in ``signoff/limber.toml``::
 
    [routed]
-   odb = "build/block/inv_chain/inv_chain.odb"
-   gds = "build/block/inv_chain/inv_chain.gds"
+   odb = "build/block/row_block/row_block.odb"
+   gds = "build/block/row_block/row_block.gds"
 
 Open points
 -----------
 
-- Timing is not run. The block has no SDC and no OpenSTA step, and the routed
-  check does not judge timing, antennas or density.
+- Timing is not run. The block has no SDC and no OpenSTA step, the shift
+  register's clock is routed as a plain signal net with no clock tree, and the
+  routed check does not judge timing, antennas or density.
 - Yosys warns that ABC failed to rename its cached SCL conversion of the
   Liberty (``/tmp/yosys-liberty-scl-cache-0``) and read the Liberty text
   instead. The warning comes from that cache, not from the Liberty, and the
-  block is unaffected because the chain leaves ABC no logic to map.
+  block is unaffected because it leaves ABC no logic to map.

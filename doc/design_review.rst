@@ -12,7 +12,7 @@ was simulated for them.
 The plan was fixed as each row says. Where the part is not built yet, the fix is a
 rule that the part must follow when it is built. A row reads "open" until its test
 or run exists in the project. Rows 11 and 12 are covered by tests and runs that exist now.
-Row 2 is covered in part, and the rest of its coverage is still open.
+Rows 2 and 10 are covered in part, and the rest of their coverage is still open.
 
 .. list-table::
    :header-rows: 1
@@ -55,10 +55,13 @@ Row 2 is covered in part, and the rest of its coverage is still open.
        table grows.
      - In part. ``limber/char`` runs one ngspice process a cell and corner with
        the cell once in its deck and every trial in sequence (``alter``), through
-       a pool of one worker a core. ``make bench-char`` prints its CPU and wall
-       seconds with the core count, and the budget note holds the measured
-       characterisation stage of limber_inv_1 and of every other CI stage on
-       2 cores. Open: the flip-flops' constraint searches and their budget.
+       a pool of one worker a core. A flip-flop runs in rounds, one process a
+       round, and each of its 20 constraint and pulse searches is a fixed
+       10-step bisection with 2 x 2 tables. The fine sweep runs only in
+       ``make datasheet``. ``make bench-char`` prints the CPU and wall seconds
+       with the core count, and the budget note holds the measured figures.
+       Open: limber_dff_1 takes about 130 CPU-s a corner, so the flip-flop views
+       still to come would pass the 15-minute line at this rate.
    * - 3
      - blocking
      - The fault "delay line one stage short" patched the block RTL, while the
@@ -147,8 +150,10 @@ Row 2 is covered in part, and the rest of its coverage is still open.
      - SDC setup is the latest change before a CLK edge, and SDC hold the earliest
        change after it, at which Q stays correct and clock-to-Q lies within 10% of
        the slower mode. A search that brackets nothing fails.
-     - Open. Planned: a characteriser unit test in which a missing bracket is an
-       error, and one value checked by a second simulation.
+     - In part. ``tests/test_sequential.py`` has a search whose failing end
+       passes and one whose passing end fails, and both stop with an error
+       instead of a bound. Open: one SDC value checked by a second simulation
+       (limber_sdcff_1 not built).
    * - 11
      - major
      - Pins centred on y = 0.34k and x = 0.46k sit half a pitch off the kit's

@@ -33,7 +33,9 @@ committed views with the next build.
 |---|---|
 | `make lib` | extraction, characterisation and Liberty in `build/lib/` |
 | `make block` | the routed block in `build/block/` |
-| `make bench-char` | characterises limber_inv_1 and prints its CPU and wall seconds with the core count |
+| `make bench-char` | characterises limber_inv_1 and limber_dff_1 and prints their CPU and wall seconds with the core count |
+| `make char-kit` | extracts the kit's cells named in `signoff/kit.toml` from the kit's GDS and measures them on our bench |
+| `make datasheet` | the setup sweeps and cycle-energy runs of each flip-flop and its kit cell, then `doc/datasheet.rst` and its plots (not part of CI) |
 
 ## Tools
 
@@ -65,4 +67,7 @@ while that list holds a row.
 | `benches/` | ngspice benches that signoff runs |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/` and `fixtures/` |
-| `doc/` | template, characterisation, routed block, design review and CI budget |
+| `doc/` | template, characterisation, datasheet, routed block, design review and CI budget |
+
+`requirements.txt` lists matplotlib for the datasheet's plots. CI installs it
+with the rest, although only `make datasheet` imports it.

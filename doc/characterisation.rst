@@ -162,11 +162,15 @@ Setup two ways
 
 The datasheet also gives the setup of the reference paper (Section II): the
 D-to-CLK offset at which the D-to-Q delay is least. ``make datasheet`` sweeps
-the offset in 2 ps steps at CLK and D slews of 0.04 ns for each D edge, and
-takes the least D-to-Q point, which must lie inside the sweep. The same sweep
-gives its own 10% push-out point, interpolated between sweep points, and the
-datasheet is written only when that lies within one sweep step and one
-bisection step (3.0 ps) of the bisection's setup at the same point.
+the offset in 2 ps steps up to 0.3 ns at CLK and D slews of 0.04 ns for each D
+edge, and takes the least D-to-Q point, which must lie inside the sweep. The
+sweep ends with one point at the passing end of the bisection's bracket, so
+that both methods take their reference clock-to-Q from the same trial. The
+same sweep gives its own 10% push-out point, interpolated between sweep
+points, and the datasheet is written only when that lies within one sweep step
+and one bisection step (3.0 ps) of the bisection's setup at the same point.
+Without the closing point, the kit's flip-flop at ss still pushed out about 1%
+at 0.3 ns, and the two differed by 3.3 ps.
 
 ``tests/test_setup_crosscheck.py`` runs a second simulation written apart
 from the sweep, ``tests/cases/limber_dff_1_dq_minimum.sp``: a golden-section

@@ -186,7 +186,8 @@ def plot_setup(figures, pairs, corner, path):
         for cell, kit_cell in pairs.items():
             for name, kit in ((cell, False), (kit_cell, True)):
                 entry = figures["cells"][name][corner]
-                points = [p for p in entry["sweep"][edge] if p["clock_to_q_ns"] is not None]
+                points = [p for p in entry["sweep"][edge] if p["clock_to_q_ns"] is not None
+                          and p["offset_ns"] <= sequential.SWEEP_LAST * 1e9 + 1e-6]
                 offsets = [p["offset_ns"] * 1e3 for p in points]
                 axis.plot(offsets, [p["clock_to_q_ns"] * 1e3 for p in points], styles[kit], color="tab:blue",
                           label=f"{name} clock-to-Q")
@@ -248,7 +249,8 @@ def render(figures):
                   f"straight ramps) with {loads[cell] * 1e3:.2f} fF on Q. Setup is given two ways: the",
                   "D-to-CLK offset at which clock-to-Q has grown by 10% (the Liberty value, found by",
                   "bisection), and the offset of the least D-to-Q delay (the reference paper's metric, Section II),",
-                  "found by a sweep in 2 ps steps. At each point the sweep's own 10% push-out lies within",
+                  "found by a sweep in 2 ps steps up to 0.3 ns. The sweep ends with one point at the bisection's",
+                  "passing end, whose clock-to-Q is the reference of both methods, and its own 10% push-out lies within",
                   f"{agreement_ps():.1f} ps of the bisection's. Hold is the offset after CLK at which clock-to-Q",
                   "pushes out by 10% or Q takes the new value. The energy a cycle is drawn from VPWR and VPB less",
                   f"the load's CV2, with a {sequential.CYCLE_PERIOD * 1e9:g} ns clock, and D either held (the mean of",

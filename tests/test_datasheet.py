@@ -50,3 +50,15 @@ def test_agreement_limit_is_a_sweep_step_and_a_bisection_step():
 def test_our_area_needs_a_generator():
     with pytest.raises(datasheet.DatasheetError, match="no layout generator"):
         datasheet.our_area("nokit_cell_1")
+
+
+@pytest.mark.parametrize("text, message", [(None, "no characterisation"), ("{", "Expecting"),
+                                           ('{"modes": []}', "one mode")])
+def test_missing_or_garbled_characterisation_fails(tmp_path, monkeypatch, text, message):
+    monkeypatch.setattr(datasheet.engine, "CHAR", tmp_path)
+    if text is not None:
+        path = tmp_path / "limber_dff_1" / "tt_025C_1v80.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.char_result("limber_dff_1", "tt_025C_1v80", kit=False)

@@ -264,3 +264,11 @@ def test_not_a_flop_fails():
 
 def test_load_index_shared_with_combinational():
     assert engine.load_index(0.1)[sequential.CONSTRAINT_LOAD] == pytest.approx(0.007071, rel=1e-3)
+
+
+def test_sweep_ends_at_the_bisection_reference():
+    offsets = sequential.sweep_offsets(0.04, 0.04)
+    fail_end, pass_end = sequential.bracket("setup", 0.04, 0.04)
+    assert offsets[0] == fail_end and offsets[-1] == pass_end
+    assert offsets[1] - offsets[0] == pytest.approx(sequential.SWEEP_STEP)
+    assert offsets[-2] <= sequential.SWEEP_LAST

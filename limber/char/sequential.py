@@ -658,11 +658,20 @@ SWEEP_LAST = 0.3e-9                 # latest data change before the clock in a s
 
 
 def sweep_offsets(clock_slew, data_slew, step=SWEEP_STEP, last=SWEEP_LAST):
-    """Data-to-clock offsets from the failing end of the setup bracket up to last, in steps."""
+    """Data-to-clock offsets from the failing end of the setup bracket up to last, in steps.
+
+    The passing end of the bracket closes the list, so that the sweep's
+    reference clock-to-Q is the one the bisection uses. At ss the kit's
+    flip-flop still pushed out about 1% at 0.3 ns, which moved the sweep's
+    10% point 3 ps early against the bisection's.
+    """
     fail_end, pass_end = bracket("setup", clock_slew, data_slew)
     last = min(last, pass_end)
     count = int(round((last - fail_end) / step))
-    return [fail_end + k * step for k in range(count + 1)]
+    offsets = [fail_end + k * step for k in range(count + 1)]
+    if pass_end > offsets[-1]:
+        offsets.append(pass_end)
+    return offsets
 
 
 def setup_sweep(cell, corner, data_edge, offsets, clock_slew, data_slew, load_pf, modes=None,

@@ -89,7 +89,11 @@ step a round.
 Each trial starts with a preamble. A clock pulse with 10 ps edges at 0.1 ns
 loads the starting level of Q, and from 0.7 ns the inputs are free. Before a
 measured clock edge the output must have settled within 5% of its starting
-rail, or the run stops.
+rail, or the run stops. Wherever data must be settled before a clock edge (the
+clock-to-Q trials, the captured level of a hold trial, the data of a pulse
+trial) it is settled 0.8 ns before, the lead of a search's passing end. With
+0.3 ns, the kit's flip-flop at ss, whose setup for falling D is about 0.25 ns,
+gave a pushed-out reference and a hold of +161 ps for rising D.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +103,7 @@ rail, or the run stops.
      - Liberty
    * - Clock-to-Q and Q slew
      - CLK rising at each slew of the 5 x 5 index, each load, for Q rising and
-       falling, with D settled 0.4 ns before
+       falling, with D settled 0.8 ns before
      - ``rising_edge`` arc, ``cell_rise``, ``cell_fall``, transitions
    * - Setup
      - D moves to the new level an offset before the CLK 50% point. An

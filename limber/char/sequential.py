@@ -120,7 +120,7 @@ def clock_to_q_trial(flop, modes, clock_slew, load_pf, out_edge):
     ramp = engine.ramp_seconds(clock_slew)
     inputs = preamble(flop, 1 - new, modes)
     inputs[flop.data].ramp(READY, fast, new)
-    middle = READY + fast + LEAD + engine.SETTLE_S_PER_PF * load_pf + ramp / 2
+    middle = READY + fast + PASS_LEAD + engine.SETTLE_S_PER_PF * load_pf + ramp / 2
     inputs[flop.clock].edge(middle, ramp, 1)
     return Trial("clock_to_q", inputs, load_pf, middle + ramp / 2 + settle_time(load_pf),
                  {"clock_after": middle - ramp / 2, "window": middle - ramp / 2 - LATE, "expect": new,
@@ -157,10 +157,12 @@ def constraint_trial(flop, modes, kind, clock_slew, data_slew, data_edge, offset
         middle = READY + data_ramp + hi + clock_ramp
         inputs[flop.data].edge(middle - offset, data_ramp, new)
     elif kind == "hold":
+        # Data takes the captured level a passing end's lead before the clock,
+        # so that a slow cell's setup does not push the reference out.
         expect = 1 - new
         inputs = preamble(flop, new, modes)
         inputs[flop.data].ramp(READY, fast, expect)
-        middle = READY + fast + data_ramp + (-lo) + clock_ramp
+        middle = READY + fast + max(data_ramp / 2 - lo, PASS_LEAD + clock_ramp / 2)
         inputs[flop.data].edge(middle + offset, data_ramp, new)
     else:
         raise CharError(f"'{kind}' is not setup or hold")
@@ -183,13 +185,13 @@ def pulse_trial(flop, modes, kind, clock_slew, new, width, load_pf):
     clock = inputs[flop.clock]
     if kind == "pulse_high":
         inputs[flop.data].ramp(READY, fast, new)
-        after = READY + fast + LEAD
+        after = READY + fast + PASS_LEAD
         capture = after + ramp / 2
         clock.pulse(capture, width, ramp, 1)
     elif kind == "pulse_low":
         clock.ramp(READY, fast, 1)
-        inputs[flop.data].ramp(READY + fast + LEAD / 2, fast, new)
-        after = READY + 2 * fast + LEAD + ramp / 2
+        inputs[flop.data].ramp(READY + fast + LEAD, fast, new)
+        after = READY + 2 * fast + LEAD + PASS_LEAD + ramp / 2
         clock.pulse(after, width, ramp, 0)
         capture = after + width
     else:

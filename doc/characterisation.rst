@@ -92,8 +92,9 @@ measured clock edge the output must have settled within 5% of its starting
 rail, or the run stops. Wherever data must be settled before a clock edge (the
 clock-to-Q trials, the captured level of a hold trial, the data of a pulse
 trial) it is settled 0.8 ns before, the lead of a search's passing end. With
-0.3 ns, the kit's flip-flop at ss, whose setup for falling D is about 0.25 ns,
-gave a pushed-out reference and a hold of +161 ps for rising D.
+about 0.3 ns, the kit's flip-flop at ss, whose setup for falling D is about
+0.26 ns, gave a hold of +161 ps for rising D. With 0.8 ns it gives -59 ps, and
+the kit's own Liberty gives -55 ps at 10 ps slews.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ module limber_dff_1 (CLK, D, Q
     (posedge CLK => (Q +: D)) = (0.2077, 0.2789);
     $setuphold(posedge CLK, D, 0.1058, 0.0079);
     $width(posedge CLK, 0.1618);
-    $width(negedge CLK, 0.1363);
+    $width(negedge CLK, 0.1372);
   endspecify
 endmodule
 `endcelldefine

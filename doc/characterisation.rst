@@ -174,15 +174,21 @@ that both methods take their reference clock-to-Q from the same trial. The
 same sweep gives its own 10% push-out point, interpolated between sweep
 points, and the datasheet is written only when that lies within one sweep step
 and one bisection step (3.0 ps) of the bisection's setup at the same point.
-Without the closing point, the kit's flip-flop at ss still pushed out about 1%
-at 0.3 ns, and the two differed by 3.3 ps.
+Without the closing point the two differed by 3.3 ps for the kit's flip-flop
+at ss and rising D, because its clock-to-Q at 0.3 ns still lies 0.5% above the
+reference (615.0 against 611.7 ps in the datasheet's sweep).
 
 ``tests/test_setup_crosscheck.py`` runs a second simulation written apart
 from the sweep, ``tests/cases/limber_dff_1_dq_minimum.sp``: a golden-section
 search over the offset in ngspice's own control language, with its own
 waveforms and ``meas`` lines, on limber_dff_1 at tt for a rising D. Its
 offset must lie within 3 ps, and its least D-to-Q within 1%, of the
-datasheet's figures.
+datasheet's figures. ``tests/test_cycle_energy.py`` checks the datasheet's
+energy a cycle against a hand sum of the committed Liberty's internal
+energies: a CLK rise and fall with D still, and with D toggling the Q arc, a D
+edge with CLK high, a quiet CLK fall and a D edge with CLK low (the master
+flipping), each within 15%. At commit ``aa9c6c7`` the toggling cycle measured
+48.0 fJ at tt against a hand sum of 44.0 fJ.
 
 The fall energy of limber_inv_1 is negative at most grid points (about
 -1 fJ at tt). The rising input couples through the pfet's gate overlap and

@@ -29,7 +29,9 @@ def hand_sums(corner, load):
 
     D still: one CLK rise and one CLK fall with Q quiet. D toggling: one CLK
     rise that switches Q (the Q arc's energy, the mean of its two edges), one
-    CLK fall, and one D edge while CLK is high (the mean of its two edges).
+    D edge while CLK is high, and one CLK fall that opens the master to the new
+    D. That last is taken as a quiet CLK fall plus a D edge while CLK is low,
+    which flips the open master. Each D edge is the mean of its two edges.
     """
     cell = libparse.read(ROOT / f"lib/limber_{corner}.lib").one("cell", CELL)
     slew = datasheet.CLOCK_SLEW
@@ -37,10 +39,13 @@ def hand_sums(corner, load):
     clock_rise, clock_fall = (entry(clock.one(f"{e}_power"), slew) for e in ("rise", "fall"))
     q = cell.one("pin", "Q").one("internal_power")
     q_mean = (entry(q.one("rise_power"), slew, load) + entry(q.one("fall_power"), slew, load)) / 2
-    data = [p for p in cell.one("pin", "D").all("internal_power") if p.get("when") == "CLK"]
-    assert len(data) == 1, "the D pin has no internal power for CLK high"
-    data_mean = (entry(data[0].one("rise_power"), slew) + entry(data[0].one("fall_power"), slew)) / 2
-    return {"still": (clock_rise + clock_fall) * 1e3, "toggle": (q_mean + clock_fall + data_mean) * 1e3}
+    data_mean = {}
+    for when in ("CLK", "!CLK"):
+        found = [p for p in cell.one("pin", "D").all("internal_power") if p.get("when") == when]
+        assert len(found) == 1, f"the D pin has no internal power when {when}"
+        data_mean[when] = (entry(found[0].one("rise_power"), slew) + entry(found[0].one("fall_power"), slew)) / 2
+    toggle = q_mean + data_mean["CLK"] + clock_fall + data_mean["!CLK"]
+    return {"still": (clock_rise + clock_fall) * 1e3, "toggle": toggle * 1e3}
 
 
 def figures():

@@ -664,7 +664,7 @@ def sweep_offsets(clock_slew, data_slew, step=SWEEP_STEP, last=SWEEP_LAST):
 
     The passing end of the bracket closes the list, so that the sweep's
     reference clock-to-Q is the one the bisection uses. At ss the kit's
-    flip-flop still pushed out about 1% at 0.3 ns, which moved the sweep's
+    flip-flop still pushed out about 0.5% at 0.3 ns, which moved the sweep's
     10% point 3 ps early against the bisection's.
     """
     fail_end, pass_end = bracket("setup", clock_slew, data_slew)

@@ -106,10 +106,14 @@ def trials_for(cell, loads):
     return trials
 
 
-def deck(cell, corner, netlist, ports, trials, combined=None):
+def deck_head(cell, corner, netlist, ports, title, combined=None):
+    """Models, the cell once, its supplies, one PWL source an input and a load an output, up to .control.
+
+    Returns the lines, the source names and the vectors that wrdata writes.
+    """
     vdd = corner.vdd
     supplies = {"VPWR": vdd, "VGND": 0.0, "VPB": vdd, "VNB": 0.0}
-    lines = [f"* {cell.name} characterisation at {corner.name}", *corners.header(corner, combined),
+    lines = [f"* {cell.name} {title} at {corner.name}", *corners.header(corner, combined),
              f".include {Path(netlist).resolve()}",
              f"xdut {' '.join(port.lower() for port in ports)} {cell.name}"]
     for name, level in supplies.items():
@@ -120,7 +124,15 @@ def deck(cell, corner, netlist, ports, trials, combined=None):
         lines.append(f"cload_{output.lower()} {output.lower()} 0 1f")
     lines.append(".option method=gear reltol=1e-4")
     sources = [f"v{name.lower()}" for name in supplies] + [f"v{pin.lower()}" for pin in cell.inputs]
+    vectors = ([f"v({pin.lower()})" for pin in cell.inputs] + [f"v({out.lower()})" for out in cell.outputs]
+               + [f"i({source})" for source in sources])
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    return lines, sources, vectors
+
+
+def deck(cell, corner, netlist, ports, trials, combined=None):
+    vdd = corner.vdd
+    lines, sources, vectors = deck_head(cell, corner, netlist, ports, "characterisation", combined)
 
     # leakage, one operating point a state
     lines.append(f"option gmin={LEAKAGE_GMIN:g}")
@@ -133,8 +145,6 @@ def deck(cell, corner, netlist, ports, trials, combined=None):
     lines.append(f"option gmin={TRAN_GMIN:g}")
 
     # transients
-    vectors = ([f"v({pin.lower()})" for pin in cell.inputs] + [f"v({out.lower()})" for out in cell.outputs]
-               + [f"i({source})" for source in sources])
     for trial in trials:
         rise = trial["in_edge"] == "rise"
         for pin in cell.inputs:

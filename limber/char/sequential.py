@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import boolean, corners, engine, waves
+from . import boolean, engine, waves
 from .engine import CharError
 
 # LIBRARY CONVENTIONS
@@ -371,21 +371,8 @@ def final_currents(data, sources):
 # DECK
 def deck(cell, corner, netlist, ports, trials, combined=None):
     vdd = corner.vdd
-    supplies = {"VPWR": vdd, "VGND": 0.0, "VPB": vdd, "VNB": 0.0}
-    lines = [f"* {cell.name} sequential characterisation at {corner.name}", *corners.header(corner, combined),
-             f".include {Path(netlist).resolve()}",
-             f"xdut {' '.join(port.lower() for port in ports)} {cell.name}"]
-    for name, level in supplies.items():
-        lines.append(f"v{name.lower()} {name.lower()} 0 {level:g}")
-    for pin in cell.inputs:
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
-    for output in cell.outputs:
-        lines.append(f"cload_{output.lower()} {output.lower()} 0 1f")
-    lines.append(".option method=gear reltol=1e-4")
-    sources = [f"v{name.lower()}" for name in supplies] + [f"v{pin.lower()}" for pin in cell.inputs]
-    vectors = ([f"v({pin.lower()})" for pin in cell.inputs] + [f"v({out.lower()})" for out in cell.outputs]
-               + [f"i({source})" for source in sources])
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines, sources, vectors = engine.deck_head(cell, corner, netlist, ports, "sequential characterisation",
+                                               combined)
     gmin = None
     for trial in trials:
         if trial.gmin != gmin:

@@ -4,12 +4,11 @@ CI budget
 CI must end within 60 minutes on a 2-core machine. The table gives the plan's
 budget for each stage beside the wall time we measured for it.
 
-The measured run was a clean clone of main at commit ``fd548f2`` (the
-cross-check of limber_inv_1), with every stage started under
-``taskset -c 0,1`` so that it had 2 of the machine's 8 cores (``nproc``
-printed 2) and an empty ``HOME``. Each stage was timed alone, in the order
-below, with the commands in the last column. The whole of ``.ci/run`` took
-68 s of wall time in the same setting.
+The measured run was a clean clone of main at commit ``9d080cd`` (the
+datasheet of limber_dff_1), with every stage started under ``taskset -c 0,1``
+so that it had 2 of the machine's 8 cores (``nproc`` printed 2) and an empty
+``HOME``. Each stage was timed alone, in the order below, with the commands in
+the last column.
 
 .. list-table::
    :header-rows: 1
@@ -20,65 +19,93 @@ below, with the commands in the last column. The whole of ``.ci/run`` took
      - What ran
    * - install and tool check
      - 2 min
-     - 2 s
+     - 3 s
      - ``pip install -r requirements.txt`` with the packages already present
    * - layout, Magic and extraction
      - 3 min
-     - 5 s
-     - ``make views pcells bench`` (three cells to ``.mag``, GDS and LEF, and
-       18 PCell sweep points, 3 s) and ``signoff extract signoff/limber.toml``
-       (2 s)
+     - 8 s
+     - ``make views pcells bench`` (four cells to ``.mag``, GDS and LEF, and
+       18 PCell sweep points, 3.5 s) and ``signoff extract signoff/limber.toml``
+       (4.5 s)
    * - characterisation of the CI pair
      - 15 min
-     - 7 s
+     - 171 s
      - ``python3 -m limber.char``, both Liberty files and the Verilog models:
-       limber_inv_1 at two corners, 52 trials each
+       limber_dff_1 at two corners (318 trials in 11 rounds each) side by
+       side, then limber_inv_1 at two corners (52 trials each)
    * - block synthesis, place and route, GDS
      - 5 min
-     - 4 s
-     - ``make block``: 16 limber_inv_1, 6 taps and 454 fillers
+     - 7 s
+     - ``make block``: 16 limber_inv_1, 4 limber_dff_1, 6 taps and 382 fillers
    * - pytest
      - 3 min
-     - 7 s
-     - ``make test``, 230 tests, of which the plain-deck cross-check takes
-       most of the time
+     - 33 s
+     - ``make test``, 317 tests, of which the golden-section deck of
+       limber_dff_1 (about 25 s) and the plain-deck cross-check of
+       limber_inv_1 take most of the time
    * - signoff on the PCells
      - 3 min
-     - 22 s
+     - 30 s
      - ``make signoff-pcells``, three corners
    * - signoff on the library, with faults
      - 20 min
-     - 18 s
-     - ``make signoff-limber``, three cells and the routed block, no faults yet
+     - 42 s
+     - ``make signoff-limber``, four cells and the routed block, no faults yet
 
 Characterisation
 ----------------
 
-``make bench-char`` characterises limber_inv_1 at both corners of the CI pair
-and prints the figures below. CPU seconds are those of the ngspice process
-and of the measurement thread. In the same clean clone and setting it printed:
+``make bench-char`` characterises limber_inv_1 and limber_dff_1 at both
+corners of the CI pair and prints the figures below. CPU seconds are those of
+the ngspice processes and of the measurement thread. In the clean clone and
+setting above, the characterisation stage printed:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Cell
+     - Corner
      - Trials
      - CPU seconds
      - Wall seconds
-   * - tt_025C_1v80
+   * - limber_dff_1
+     - tt_025C_1v80
+     - 318
+     - 167.9
+     - 168.0
+   * - limber_dff_1
+     - ss_n40C_1v62
+     - 318
+     - 158.4
+     - 158.5
+   * - limber_inv_1
+     - tt_025C_1v80
      - 52
-     - 5.3
-     - 6.1
-   * - ss_n40C_1v62
+     - 5.4
+     - 5.4
+   * - limber_inv_1
+     - ss_n40C_1v62
      - 52
-     - 5.2
-     - 6.0
+     - 6.2
+     - 6.2
 
-Both are under the aim of 20 CPU-s per cell and corner for an inverter. Each
-run is one ngspice process that loads the models once (about 0.4 s) and then
-runs its 52 transients and two operating points in sequence. The two corners
-ran side by side on the two cores, 6.1 s for both.
+A flip-flop runs 118 trials in its first round (the 5 x 5 clock-to-Q tables
+for both Q edges, the power and leakage trials, and both ends of each of its
+20 searches) and 20 trials in each of ten bisection rounds. In the run folders
+of the tt run above, the first round took about 54 s and each bisection round
+9 to 15 s. The cost is in the transients, not in starting ngspice: the models load
+in about 0.4 s a round.
 
-The flip-flops' constraint searches, the routed block with the detector and
-the faults are the stages that will grow. Each is measured here when it is
-first built, before tables or cells are added to it.
+The flip-flop takes about 165 CPU-s a corner, so the two corners fill the two
+cores for under 3 minutes. The flip-flop views still to come (limber_sdcff_1
+in two SDC modes, limber_dffrs_1, limber_tdiv_1, limber_dff_2 and
+limber_sdcff_2 in two modes) would bring the flip-flops at this rate to about
+22 minutes on 2 cores. That fits the 60-minute CI but passes the 15-minute line
+of this stage, so the searches must get cheaper before those cells are added
+(``library:review:2`` in ``signoff/pending``). Time steps of 20 and 40 ps in
+place of 10 ps cut the tt run to 78 s and 61 s, but those two runs differed by
+up to 20% in the tables, so the step stays at 10 ps, at which signoff's own
+re-simulation agrees with every table.
+
+The routed block with the detector and the faults are the stages that will
+grow next. Each is measured here when it is first built.

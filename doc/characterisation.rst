@@ -141,7 +141,7 @@ the kit's own Liberty gives -55 ps at 10 ps slews.
        level. Gear's steps grow to 0.1 s, each close to an operating point
        solved from the state before it. An operating point alone cannot hold a
        latch's state, and a 10 ns hold left the stacked keeper nodes settling,
-       which read up to 100 times the leakage.
+       which read up to 130 times the leakage at tt and 850 times at ss.
      - ``leakage_power`` ``when`` each state
 
 Every search is a bisection of ``SEARCH_STEPS`` = 10 steps between a failing

@@ -102,13 +102,8 @@ def cell_group(result, lines):
         lines.append("  }")
         return
     for pin, caps in result["inputs"].items():
-        rise, fall = caps["rise_capacitance_pf"], caps["fall_capacitance_pf"]
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {number((rise + fall) / 2)};",
-                  f"      rise_capacitance : {number(rise)};",
-                  f"      fall_capacitance : {number(fall)};",
-                  f"      max_transition : {number(slews[-1])};",
-                  "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
+        input_pin_head(lines, pin, caps, slews[-1])
+        lines.append("    }")
     for output, info in result["outputs"].items():
         function = boolean.to_liberty(boolean.parse(info["function"]))
         lines += [f"    pin ({output}) {{", "      direction : output;",
@@ -143,7 +138,7 @@ def input_pin_head(lines, pin, caps, max_transition, clock=False):
     lines += [f"    pin ({pin}) {{", "      direction : input;"]
     if clock:
         lines.append("      clock : true;")
-    lines += [f"      capacitance : {number(max(rise, fall))};",
+    lines += [f"      capacitance : {number((rise + fall) / 2)};",
               f"      rise_capacitance : {number(rise)};",
               f"      fall_capacitance : {number(fall)};",
               f"      max_transition : {number(max_transition)};",

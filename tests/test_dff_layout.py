@@ -18,7 +18,7 @@ def cell():
 # FRAME AND PINS
 def test_width_within_kit_flop(cell):
     assert cell.width == dff_1.SITES * rules.SITE_WIDTH
-    assert dff_1.SITES <= 18
+    assert dff_1.SITES <= 16
 
 
 def test_port_order(cell):

@@ -5,7 +5,7 @@ from .. import rules as r
 from . import template
 
 NAME = "limber_dff_1"
-SITES = 18
+SITES = 16
 
 # DEVICE ROWS
 NFET_Y = r.NFET_BOTTOM
@@ -26,16 +26,24 @@ P_WALL_CUT = r.CELL_HEIGHT - N_WALL_CUT - r.LICON
 N_RAIL_CUT = NFET_Y + r.LICON_DIFF_ENCLOSURE_END
 P_RAIL_CUT = PFET_TOP - r.LICON_DIFF_ENCLOSURE_END - r.LICON
 
-# Poly contacts sit in one row, with an li channel below and above it. The split gates of
-# a crossed pair jog at three poly levels under the p row.
+# Poly contacts sit in one row, with an li channel below and above it. The deep channel runs
+# just under a contact whose li is drawn along y, where no rail strip lies beneath. The split
+# gates of a crossed pair jog at three poly levels under the p row, and the mid jog climbs to
+# a fourth just over the contact row.
 CONTACT_Y = r.POLY_BAND_Y
 CONTACT_LI_TOP = CONTACT_Y + r.LICON // 2 + r.LI_ENCLOSURE_END
 LOWER_CHANNEL = (N_RAIL_CUT + r.LICON + r.LI_SPACE, N_RAIL_CUT + r.LICON + r.LI_SPACE + r.LI_WIDTH)
 UPPER_CHANNEL = (CONTACT_LI_TOP + r.LI_SPACE, CONTACT_LI_TOP + r.LI_SPACE + r.LI_WIDTH)
+DEEP_CHANNEL = (CONTACT_Y - r.LICON // 2 - r.LI_ENCLOSURE_END - r.LI_SPACE - r.LI_WIDTH,
+                CONTACT_Y - r.LICON // 2 - r.LI_ENCLOSURE_END - r.LI_SPACE)
 HIGH_JOG = (PFET_TOP - W_SMALL - POLY_DIFF_SPACE - GATE, PFET_TOP - W_SMALL - POLY_DIFF_SPACE)
 MID_JOG = (HIGH_JOG[0] - r.POLY_SPACE - GATE, HIGH_JOG[0] - r.POLY_SPACE)
 LOW_JOG = (MID_JOG[0] - r.POLY_SPACE - GATE, MID_JOG[0] - r.POLY_SPACE)
+RISE_JOG = (CONTACT_Y + r.LICON // 2 + r.LICON_POLY_ENCLOSURE_END + r.POLY_SPACE,
+            CONTACT_Y + r.LICON // 2 + r.LICON_POLY_ENCLOSURE_END + r.POLY_SPACE + GATE)
 MID_OFFSET = GATE + r.LICON_GATE_SPACE - r.LI_SPACE - r.LI_WIDTH // 2   # mid-jog contact from its gate
+PAIR_SKEW = 225                     # p gates of a crossed pair left of their n gates
+CHANNEL_STEP = 105                  # overlap where an li run changes channel, for li.1 across the step
 
 # Clock buses on met1, one track each
 CLK_TRACK = 850
@@ -102,6 +110,26 @@ def rail_strip(cell, left, right, n=True, p=True):
     if p:
         diffusion_cut(cell, "pdiff", x, P_RAIL_CUT)
         cell.rect("locali", x - end, P_RAIL_CUT, x + r.LICON + end, r.CELL_HEIGHT)
+    return x - end, x + r.LICON + end
+
+
+def jogged_wall(cell, x, cross, low_cuts=False, skew=0):
+    """A wall with its n cut at x, its p cut skew further left, and its li crossing the contact row at cross.
+
+    low_cuts puts the cuts at rail-strip height with the li along x, so that the wall clears
+    an li column that comes down over it to the lower channel.
+    """
+    end = r.LI_ENCLOSURE_END
+    if low_cuts:
+        n_cut, p_cut, enclosure, rise = N_RAIL_CUT, P_RAIL_CUT, end, 0
+    else:
+        n_cut, p_cut, enclosure, rise = N_WALL_CUT, P_WALL_CUT, 0, end
+    for kind, cut_x, cut_y in (("ndiff", x, n_cut), ("pdiff", x - skew, p_cut)):
+        diffusion_cut(cell, kind, cut_x, cut_y)
+        left = min(cut_x - enclosure, cross)
+        right = max(cut_x + r.LICON + enclosure, cross + r.LICON)
+        cell.rect("locali", left, cut_y - rise, right, cut_y + r.LICON + rise)
+    cell.rect("locali", cross, n_cut - rise, cross + r.LICON, p_cut + r.LICON + rise)
 
 
 def gate_contact(cell, x, along_x=False):
@@ -132,47 +160,57 @@ def bus(cell, x0, x1, track):
 
 
 # CROSSED CLOCK PAIR
-def crossed_pair(cell, x, input_li, first_p_low=False, second_n_low=False):
+def crossed_pair(cell, x, input_li):
     """Two gate lines whose n and p halves take opposite clocks, as a latch's pass gate and keeper do.
 
     The first n gate and the second p gate are one poly net (the mid jog), contacted just
     left of the pair. The first p gate jogs high and left, over that contact and the input
-    wall (input_li is its left edge), to its own contact. The second n gate jogs low and right
-    to a contact past the pair. A contact marked low keeps its li in the contact row, so that
-    the lower channel can pass beneath it. Returns the x of the mid-jog, first-p and second-n
-    contacts.
+    wall (input_li is where its li crosses the contact row), to its own contact. The second n
+    gate jogs low and right to a contact past the pair.
+
+    The p gates sit PAIR_SKEW left of the n gates, and both walls jog to match. The mid jog
+    then climbs over the contact row that much sooner, and the second n contact follows it.
+    Returns the x of the mid-jog, first-p and second-n contacts.
     """
     second = x + GATE + 2 * r.LICON_GATE_SPACE + r.LICON
+    first_p = x - PAIR_SKEW
+    second_p = second - PAIR_SKEW
     pad = _half(r.LICON) + r.LICON_POLY_ENCLOSURE
-    li_long = _half(r.LICON) + r.LI_ENCLOSURE_END
 
-    # gates
+    # gates and walls
     n_top = nfet(cell, x, top_cap=False)
-    p_bottom = pfet(cell, x, bottom_cap=False)
     nfet(cell, second, top_cap=False)
-    pfet(cell, second, bottom_cap=False)
+    p_bottom = pfet(cell, first_p, bottom_cap=False)
+    pfet(cell, second_p, bottom_cap=False)
+    input_cut = x - r.LICON_GATE_SPACE - r.LICON
+    output_cut = x + GATE + r.LICON_GATE_SPACE
+    jogged_wall(cell, input_cut, input_li, skew=PAIR_SKEW)
+    jogged_wall(cell, output_cut, output_cut, skew=PAIR_SKEW)
 
     # mid jog, first n gate to second p gate
     mid_x = x + MID_OFFSET
+    riser = first_p + GATE + r.POLY_SPACE
     cell.rect("poly", x, n_top, x + GATE, MID_JOG[1])
-    cell.rect("poly", x, MID_JOG[0], second + GATE, MID_JOG[1])
-    cell.rect("poly", second, MID_JOG[0], second + GATE, p_bottom)
+    cell.rect("poly", x, MID_JOG[0], riser + GATE, MID_JOG[1])
+    cell.rect("poly", riser, MID_JOG[0], riser + GATE, RISE_JOG[1])
+    cell.rect("poly", riser, RISE_JOG[0], second_p + GATE, RISE_JOG[1])
+    cell.rect("poly", second_p, RISE_JOG[0], second_p + GATE, p_bottom)
     gate_contact(cell, mid_x)
 
     # high jog, first p gate
-    half_li = li_long if first_p_low else _half(r.LI_WIDTH)
-    first_p_x = input_li - r.LI_SPACE - half_li
-    cell.rect("poly", x, HIGH_JOG[0], x + GATE, p_bottom)
-    cell.rect("poly", first_p_x - _half(GATE), HIGH_JOG[0], x + GATE, HIGH_JOG[1])
+    first_p_x = input_li - r.LI_SPACE - _half(r.LI_WIDTH)
+    cell.rect("poly", first_p, HIGH_JOG[0], first_p + GATE, p_bottom)
+    cell.rect("poly", first_p_x - _half(GATE), HIGH_JOG[0], first_p + GATE, HIGH_JOG[1])
     cell.rect("poly", first_p_x - _half(GATE), CONTACT_Y, first_p_x + _half(GATE), HIGH_JOG[0])
-    gate_contact(cell, first_p_x, along_x=first_p_low)
+    gate_contact(cell, first_p_x)
 
     # low jog, second n gate
-    second_n_x = second + GATE + r.POLY_SPACE + pad
+    second_n_x = max(riser + GATE + r.POLY_SPACE + pad,
+                     output_cut + r.LICON + r.LI_SPACE + _half(r.LI_WIDTH))
     cell.rect("poly", second, n_top, second + GATE, LOW_JOG[1])
     cell.rect("poly", second, LOW_JOG[0], second_n_x + pad, LOW_JOG[1])
     cell.rect("poly", second_n_x - pad, LOW_JOG[0], second_n_x + pad, CONTACT_Y)
-    gate_contact(cell, second_n_x, along_x=second_n_low)
+    gate_contact(cell, second_n_x)
     return mid_x, first_p_x, second_n_x
 
 
@@ -185,22 +223,19 @@ def build():
 
     rail = 330                      # clears the master inverter's wider diffusion and a contact pad
     li = _half(r.LI_WIDTH)
-    li_long = _half(r.LICON) + r.LI_ENCLOSURE_END
     pad = _half(r.LICON) + r.LICON_POLY_ENCLOSURE
 
     # MASTER: PASS GATE AND KEEPER, THEN ITS INVERTER
     d_li = at(-475)
     x0 = at(0)
-    wall(cell, d_li)
     clkb_master, clk_master_p, clk_master_n = crossed_pair(cell, x0, d_li)
     m_li = x0 + GATE + r.LICON_GATE_SPACE
-    wall(cell, m_li)
 
     x_mb = clk_master_n + pad + r.POLY_SPACE
     mb_contact = clk_master_n + 2 * pad + r.POLY_SPACE
     column(cell, x_mb)
     gate_contact(cell, mb_contact)
-    rail_strip(cell, x_mb + GATE, x_mb + GATE + rail)
+    master_rail = rail_strip(cell, x_mb + GATE, x_mb + GATE + rail)
 
     x_m = x_mb + GATE + rail
     m_contact = mb_contact + 2 * pad + r.POLY_SPACE
@@ -208,27 +243,32 @@ def build():
     gate_contact(cell, m_contact, along_x=True)
 
     # SLAVE
-    slave_p_x = m_contact + 2 * li_long + r.LI_SPACE
-    mb_li = slave_p_x + li_long + r.LI_SPACE
-    wall(cell, mb_li)
+    slave_p_x = m_contact + 2 * pad + r.POLY_SPACE
+    mb_li = slave_p_x + li + r.LI_SPACE
     x4 = mb_li + r.LICON + r.LI_SPACE + li - MID_OFFSET
-    clk_slave_n, clkb_slave_p, clkb_slave_n = crossed_pair(
-        cell, x4, mb_li, first_p_low=True, second_n_low=True)
+    clk_slave_n, clkb_slave_p, clkb_slave_n = crossed_pair(cell, x4, mb_li)
     s_li = x4 + GATE + r.LICON_GATE_SPACE
-    wall(cell, s_li)
 
-    sb_contact = clkb_slave_n + 2 * li_long + r.LI_SPACE
+    # The S run dips to the deep channel under the slave's second n contact and must climb
+    # back before the slave's rail strip, whose li starts one gate length past x_sb.
+    sb_contact = max(clkb_slave_n + 2 * pad + r.POLY_SPACE,
+                     clkb_slave_n + li + 2 * r.LI_SPACE + CHANNEL_STEP + pad - GATE)
     x_sb = sb_contact - pad
     column(cell, x_sb)
     gate_contact(cell, sb_contact, along_x=True)
     s_contact = sb_contact + 2 * pad + r.POLY_SPACE
     x_s = s_contact - pad
-    rail_strip(cell, x_sb + GATE, x_s)
+    slave_rail = rail_strip(cell, x_sb + GATE, x_s)
     column(cell, x_s)
     gate_contact(cell, s_contact)
+
+    # The SB cuts sit as close to the slave inverter as its rail strip allows, and the wall's
+    # li jogs right to cross the contact row clear of the S contact. The diffusion break, and
+    # everything after it, moves 0.14 um left.
+    sb_cut = slave_rail[1] + r.LI_SPACE + r.LI_ENCLOSURE_END
     sb_li = s_contact + li + r.LI_SPACE
-    wall(cell, sb_li)
-    first_end = sb_li + r.LICON + r.LICON_DIFF_ENCLOSURE
+    jogged_wall(cell, sb_cut, sb_li, low_cuts=True)
+    first_end = sb_cut + r.LICON + r.LICON_DIFF_ENCLOSURE
 
     # OUTPUT AND CLOCK INVERTERS
     second_start = first_end + r.DIFF_SPACE
@@ -236,35 +276,41 @@ def build():
     wall(cell, q_li)
     x_q = q_li + r.LICON + r.LICON_GATE_SPACE
     column(cell, x_q, nw=W_NOUT, pw=W_POUT)
+    x_clk = x_q + GATE + r.LICON + 2 * r.LICON_GATE_SPACE
     clk_contact = x_q + GATE + r.POLY_SPACE + pad
-    cb_li = clk_contact + li + r.LI_SPACE
-    x_clk = cb_li - r.LICON_GATE_SPACE - GATE
     rail_strip(cell, x_q + GATE, x_clk)
     column(cell, x_clk, nw=W_NOUT, pw=W_POUT)
     gate_contact(cell, clk_contact)
-    wall(cell, cb_li)
-    second_end = cb_li + r.LICON + r.LICON_DIFF_ENCLOSURE
+    cb_cut = x_clk + GATE + r.LICON_GATE_SPACE
+    cb_li = clk_contact + li + r.LI_SPACE
+    jogged_wall(cell, cb_cut, cb_li)
+    second_end = cb_cut + r.LICON + r.LICON_DIFF_ENCLOSURE
 
     # S poly runs under the SB and Q walls to the output inverter
     cell.rect("poly", s_contact, CONTACT_Y - _half(GATE), x_q + GATE, CONTACT_Y + _half(GATE))
 
     # DIFFUSION
-    first_start = d_li - r.LICON_DIFF_ENCLOSURE
-    cell.rect("ndiff", first_start, NFET_Y, first_end, NFET_Y + W_SMALL)
-    cell.rect("pdiff", first_start, PFET_TOP - W_SMALL, first_end, PFET_TOP)
+    n_start = x0 - r.LICON_GATE_SPACE - r.LICON - r.LICON_DIFF_ENCLOSURE
+    p_start = n_start - PAIR_SKEW
+    cell.rect("ndiff", n_start, NFET_Y, first_end, NFET_Y + W_SMALL)
+    cell.rect("pdiff", p_start, PFET_TOP - W_SMALL, first_end, PFET_TOP)
     cell.rect("pdiff", x_m - r.SD_EXTENSION, PFET_TOP - W_PMASTER, x_m + GATE + r.SD_EXTENSION,
               PFET_TOP)
     cell.rect("ndiff", second_start, NFET_Y, second_end, NFET_Y + W_NOUT)
     cell.rect("pdiff", second_start, PFET_TOP - W_POUT, second_end, PFET_TOP)
 
     # LI ROUTES
-    # M to the master inverter over the contact row, MB back under it
+    # M to the master inverter over the contact row, MB back under it. Past the master's rail
+    # strip the MB run drops to the deep channel, under the slave's first p contact.
     li_run(cell, m_li, m_contact + li, UPPER_CHANNEL)
     li_column(cell, m_contact, CONTACT_Y, UPPER_CHANNEL[1])
     li_column(cell, mb_contact, LOWER_CHANNEL[0], CONTACT_Y)
-    li_run(cell, mb_contact - li, mb_li + r.LICON, LOWER_CHANNEL)
-    # S to the slave inverter under the contact row, SB back over it
-    li_run(cell, s_li, s_contact + li, LOWER_CHANNEL)
+    li_run(cell, mb_contact - li, slave_p_x - li - r.LI_SPACE, LOWER_CHANNEL)
+    li_run(cell, master_rail[1] + r.LI_SPACE, mb_li + r.LICON, DEEP_CHANNEL)
+    # S to the slave inverter under the contact row, deep under the slave's second n
+    # contact, and SB back over the row
+    li_run(cell, s_li, slave_rail[0] - r.LI_SPACE, DEEP_CHANNEL)
+    li_run(cell, clkb_slave_n + li + r.LI_SPACE, s_contact + li, LOWER_CHANNEL)
     li_column(cell, s_contact, LOWER_CHANNEL[0], CONTACT_Y)
     li_column(cell, sb_contact, CONTACT_Y, UPPER_CHANNEL[1])
     li_run(cell, sb_contact - li, sb_li + r.LICON, UPPER_CHANNEL)
@@ -286,9 +332,12 @@ def build():
     for x in clkb_taps:
         li_column(cell, x, CONTACT_Y, high)
         bus_tap(cell, x, CLKB_TRACK)
-    bus_tap(cell, cb_li + li, CLKB_TRACK)
+    # The CB tap sits on a tab left of the wall, over the clock contact, so that its met1 pad
+    # keeps a full spacing from the cell edge.
+    cell.rect("locali", cb_li - li, CLKB_TRACK - li, cb_li + r.LICON, CLKB_TRACK + li)
+    bus_tap(cell, cb_li, CLKB_TRACK)
     bus(cell, min(clk_taps), max(clk_taps), CLK_TRACK)
-    bus(cell, min(clkb_taps), cb_li + li, CLKB_TRACK)
+    bus(cell, min(clkb_taps), cb_li, CLKB_TRACK)
 
     # PINS
     half = _half(r.LI_WIDTH)

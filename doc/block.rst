@@ -67,7 +67,7 @@ Floorplan
    * - core
      - 23.92 x 23.80 um (52 sites by 10 rows of ``limber_site``), corner at (2.76, 2.38) um
    * - utilisation
-     - 26.5% (inverters, flip-flops and taps over the row area)
+     - 25.0% (inverters, flip-flops and taps over the row area)
    * - tracks
      - the kit's offsets and pitches, from the sky130hd platform's track script
    * - ports

@@ -22,10 +22,10 @@ module limber_dff_1 (CLK, D, Q
 
   // clock-to-Q at clock slew 0.15 ns and load 0.007071 pF; setup and hold at slew 0.04 ns, the later of the rise and fall constraints
   specify
-    (posedge CLK => (Q +: D)) = (0.2077, 0.2789);
-    $setuphold(posedge CLK, D, 0.1058, 0.0079);
-    $width(posedge CLK, 0.1618);
-    $width(negedge CLK, 0.1372);
+    (posedge CLK => (Q +: D)) = (0.2067, 0.2756);
+    $setuphold(posedge CLK, D, 0.1018, 0.0059);
+    $width(posedge CLK, 0.1609);
+    $width(negedge CLK, 0.1328);
   endspecify
 endmodule
 `endcelldefine

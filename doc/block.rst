@@ -156,17 +156,17 @@ this stage.
      - Value
      - Command
    * - ``limber_inv_1``, ``limber_dff_1``, ``limber_tap_1``, ``limber_fill_1``
-     - 16, 4, 6, 382
+     - 16, 4, 6, 390
      - ``make block`` (``figures.txt``)
    * - detailed-routing violations
      - 0
      - ``make block`` (``drt.count``, ``drt.rpt``)
    * - wall time on 2 cores
-     - 7.2 s
+     - 9.6 s
      - ``/usr/bin/time taskset -c 0,1 make block``, including ``make views``
    * - routed check
      - pass, 7 of 7 items (each cell as drawn, LVS with 112 devices, DRC in Magic and KLayout)
-     - ``signoff run signoff/limber.toml`` at commit ``c751342``, with the ``[routed]`` section below
+     - ``signoff run signoff/limber.toml`` at commit ``efe8ed5``, with the ``[routed]`` section below
 
 The block's results are named in ``signoff/limber.toml``::
 

@@ -187,8 +187,8 @@ datasheet's figures. ``tests/test_cycle_energy.py`` checks the datasheet's
 energy a cycle against a hand sum of the committed Liberty's internal
 energies: a CLK rise and fall with D still, and with D toggling the Q arc, a D
 edge with CLK high, a quiet CLK fall and a D edge with CLK low (the master
-flipping), each within 15%. At commit ``aa9c6c7`` the toggling cycle measured
-48.0 fJ at tt against a hand sum of 44.0 fJ.
+flipping), each within 15%. In the datasheet made at commit ``efe8ed5`` the
+toggling cycle measured 46.1 fJ at tt against a hand sum of 42.4 fJ.
 
 The fall energy of limber_inv_1 is negative at most grid points (about
 -1 fJ at tt). The rising input couples through the pfet's gate overlap and

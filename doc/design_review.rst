@@ -60,7 +60,7 @@ Rows 2 and 10 are covered in part, and the rest of their coverage is still open.
        10-step bisection with 2 x 2 tables. The fine sweep runs only in
        ``make datasheet``. ``make bench-char`` prints the CPU and wall seconds
        with the core count, and the budget note holds the measured figures.
-       Open: limber_dff_1 takes about 130 CPU-s a corner, so the flip-flop views
+       Open: limber_dff_1 takes about 175 CPU-s a corner, so the flip-flop views
        still to come would pass the 15-minute line at this rate.
    * - 3
      - blocking

@@ -263,8 +263,8 @@ def build():
     gate_contact(cell, s_contact)
 
     # The SB cuts sit as close to the slave inverter as its rail strip allows, and the wall's
-    # li jogs right to cross the contact row clear of the S contact. The diffusion break, and
-    # everything after it, moves 0.14 um left.
+    # li jogs right to cross the contact row clear of the S contact, so that the diffusion
+    # break and the output stage come 0.14 um nearer than a straight wall would allow.
     sb_cut = slave_rail[1] + r.LI_SPACE + r.LI_ENCLOSURE_END
     sb_li = s_contact + li + r.LI_SPACE
     jogged_wall(cell, sb_cut, sb_li, low_cuts=True)

@@ -1,18 +1,15 @@
 import json
-import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import plain_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests/cases/limber_inv_1_crosscheck.sp"
 CHARACTERISED = ROOT / "build/char/limber_inv_1/tt_025C_1v80.json"
 NETLIST = ROOT / "build/extracted/limber_inv_1.spice"
-DECK_MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 DECK_NETLIST = "build/extracted/limber_inv_1.spice"
 POINT = (2, 2)      # slew index, load index
 RESULTS = ("rise_delay", "fall_delay", "q_vpwr_rise", "q_vpb_rise", "q_vpwr_fall", "q_vpb_fall")
@@ -25,19 +22,7 @@ CACHE = {}
 
 # DECK OUTPUT
 def parse(text):
-    values = {}
-    for name in RESULTS:
-        found = re.findall(rf"^{name} = (.*?)\s*$", text, re.M)
-        if len(found) != 1:
-            raise ValueError(f"ngspice printed {len(found)} lines for {name}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise ValueError(f"{name} = {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {found[0]} is not finite")
-        values[name] = value
-    return values
+    return plain_deck.results(text, RESULTS)
 
 
 def deck_parameters():
@@ -76,28 +61,9 @@ def at_point(arc, table):
 
 # SIMULATION
 def run_deck(folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not models.exists():
-        pytest.fail(f"device models {models} are missing")
-
-    text = DECK.read_text()
-    for original in (DECK_MODELS, DECK_NETLIST):
-        if text.count(f'"{original}"') != 1:
-            pytest.fail(f"{DECK.name} should name {original} exactly once")
-    text = text.replace(f'"{DECK_MODELS}"', f'"{models}"').replace(f'"{DECK_NETLIST}"', f'"{NETLIST}"')
-    (folder / DECK.name).write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-
-    run = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True,
-                         timeout=600)
-    log = folder / "crosscheck.log"
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        pytest.fail(f"ngspice exited with {run.returncode}; see {log}")
+    stdout, log = plain_deck.run(DECK, DECK_NETLIST, NETLIST, folder, timeout=600)
     try:
-        return parse(run.stdout)
+        return parse(stdout)
     except ValueError as error:
         pytest.fail(f"{error}; see {log}")
 

@@ -1,20 +1,16 @@
 import json
-import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import plain_deck
 from limber import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests/cases/limber_dff_1_dq_minimum.sp"
 FIGURES = ROOT / "doc/datasheet/figures.json"
 NETLIST = ROOT / "build/extracted/limber_dff_1.spice"
-DECK_MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 DECK_NETLIST = "build/extracted/limber_dff_1.spice"
 CELL, CORNER, EDGE = "limber_dff_1", "tt_025C_1v80", "rise"
 RESULTS = ("best_offset", "best_dq")
@@ -27,18 +23,7 @@ CACHE = {}
 
 # DECK OUTPUT
 def parse(text):
-    values = {}
-    for name in RESULTS:
-        found = re.findall(rf"^{name} = (.*?)\s*$", text, re.M)
-        if len(found) != 1:
-            raise ValueError(f"ngspice printed {len(found)} lines for {name}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise ValueError(f"{name} = {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {found[0]} is not finite")
-        values[name] = value
+    values = plain_deck.results(text, RESULTS)
     if values["best_dq"] >= 1.0:
         raise ValueError("the search never captured D (D-to-Q stayed at its 1 s miss score)")
     return values
@@ -60,25 +45,9 @@ def datasheet_point():
 
 
 def run_deck(folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST.relative_to(ROOT)} is missing; run make extract first")
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    text = DECK.read_text()
-    for original in (DECK_MODELS, DECK_NETLIST):
-        if text.count(f'"{original}"') != 1:
-            pytest.fail(f"{DECK.name} should name {original} exactly once")
-    text = text.replace(f'"{DECK_MODELS}"', f'"{models}"').replace(f'"{DECK_NETLIST}"', f'"{NETLIST}"')
-    (folder / DECK.name).write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    run = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True, timeout=900)
-    log = folder / "dq_minimum.log"
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        pytest.fail(f"ngspice exited with {run.returncode}; see {log}")
+    stdout, log = plain_deck.run(DECK, DECK_NETLIST, NETLIST, folder)
     try:
-        return parse(run.stdout)
+        return parse(stdout)
     except ValueError as error:
         pytest.fail(f"{error}; see {log}")
 

@@ -114,6 +114,10 @@ Cells
      - 1
      - 1.0948
      - none (rails, n-well and implant bands only)
+   * - limber_dly4_1
+     - 7
+     - 7.6636
+     - four inverters, each nfet 0.52/0.15 and pfet 0.72/0.15
 
 The areas are the figures of ``signoff run signoff/limber.toml``.
 limber_fill_1 has no logic, so signoff's logic and arcs checks pass it by
@@ -122,3 +126,17 @@ rails from edge to edge (no uncovered area, read from the cell's GDS) and the
 static current from VPWR and VPB at each corner's supply (at most 1 pA, from
 ngspice on the extracted netlist). The kit's
 ``sky130_fd_sc_hd__inv_1`` is 3.7536 um2, the area goal of limber_inv_1.
+
+limber_dly4_1 is one stage of the PVT detector's delay line, four
+limber_inv_1 inverters in series. The gates keep the logic length of 0.15 um,
+because the line must track logic delay over PVT. The inverters sit in two
+pairs, each sharing one rail strip, with a diffusion break between the pairs.
+The first drain loops round the A contact along the li1 channels, and the
+third gate's contact sits over the break on the second drain. All wiring is li1, so
+every met1 track is left to the router.
+
+The diffusion of the two pairs fills six sites exactly, but six sites leave no
+room for the fourth gate contact. Its driver can reach it on li1 only if the
+output drain crosses the contact row to its right, which needs 0.025 um more
+than the li1 keep-out at the cell edge allows. With a met1 strap to that
+contact instead, the row still comes 0.035 um short, so we use seven sites.

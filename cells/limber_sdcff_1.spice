@@ -1,0 +1,52 @@
+* limber_sdcff_1
+.subckt limber_sdcff_1 CLK D SDC Q VPWR VGND VPB VNB
+* SDC COMPLEMENT
+XDN sdc_b SDC VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XDP sdc_b SDC VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* DELAYED CLOCK, FREE-RUNNING
+XEN clk_e CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XEP clk_e CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XFN clk_d clk_e VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XFP clk_d clk_e VPWR VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
+
+* SELECTOR, CLK AT SDC = 0 AND CLK_D AT SDC = 1
+XSN0 CLK sdc_b clk_s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSP0 CLK SDC clk_s VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XSN1 clk_d SDC clk_s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSP1 clk_d sdc_b clk_s VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* LATCH CLOCK INVERTER
+XCN clk_b clk_s VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XCP clk_b clk_s VPWR VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
+
+* MASTER, OPEN WHILE CLK_S IS LOW
+XTMN D clk_b master VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTMP D clk_s master VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XIMN master_b master VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIMP master_b master VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XKMN1 master clk_s master_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKMN2 master_n master_b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKMP1 master clk_b master_p VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XKMP2 master_p master_b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* SLAVE, OPEN WHILE CLK_S IS HIGH
+XTSN master_b clk_s slave VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTSP master_b clk_b slave VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XISN slave_b slave VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XISP slave_b slave VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XKSN1 slave clk_b slave_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKSN2 slave_n slave_b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKSP1 slave clk_s slave_p VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XKSP2 slave_p slave_b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+* OUTPUT INVERTER
+XON Q slave VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XOP Q slave VPWR VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
+
+* GATED OUTPUT INVERTER, ON AT SDC = 1
+XGN1 Q SDC gate_n VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XGN2 gate_n slave VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XGP1 Q sdc_b gate_p VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
+XGP2 gate_p slave VPWR VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
+.ends

@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := limber_inv_1 limber_tap_1 limber_fill_1 limber_dff_1 limber_dly4_1
+CELLS := limber_inv_1 limber_tap_1 limber_fill_1 limber_dff_1 limber_dly4_1 limber_sdcff_1
 TYPICAL_LIB := lib/limber_tt_025C_1v80.lib
 
 .PHONY: all views pcells bench extract char lib verilog bench-char update-views test \

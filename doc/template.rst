@@ -118,6 +118,11 @@ Cells
      - 7
      - 7.6636
      - four inverters, each nfet 0.52/0.15 and pfet 0.72/0.15
+   * - limber_sdcff_1
+     - 28
+     - 30.6544
+     - 34 (limber_dff_1's 20, the SDC inverter, the clock delay, the
+       selector and the tri-state inverter)
 
 The areas are the figures of ``signoff run signoff/limber.toml``.
 limber_fill_1 has no logic, so signoff's logic and arcs checks pass it by
@@ -140,3 +145,33 @@ room for the fourth gate contact. Its driver can reach it on li1 only if the
 output drain crosses the contact row to its right, which needs 0.025 um more
 than the li1 keep-out at the cell edge allows. With a met1 strap to that
 contact instead, the row still comes 0.035 um short, so we use seven sites.
+
+limber_sdcff_1 is 28 sites, 1.75 times limber_dff_1, against the library's
+goal of 1.6 (25 sites). It keeps limber_dff_1's latches as they are drawn, and
+the rest is placed for wiring rather than for area. Beyond li1 and poly, only
+the two met1 tracks at y = 0.85 and 1.53 um may be used inside the cell, and
+over the latches they carry clk_s and clk_b. A selector in one diffusion needs
+two nets to cross its clk_s wall in met1. Its pass gates take SDC and sdc_b the
+opposite way up, so one of the two has no poly path, and CLK and ``clk_d`` leave
+it on opposite sides while the clock delay sits on one side. The clk_s track
+ends at that wall, so at most the clk_b track can be freed there.
+
+We therefore moved the latch clock inverter to the left end, where it drives
+``clk_b`` into the latches and leaves the 1.53 um track free to the right of
+them for ``clk_d``. The two pass gates sit in diffusions of their own with the
+SDC inverter between them, and its gate column and drain give both of them SDC
+and sdc_b in poly and li1. The enable pair's split gates run on in poly to the
+first pass gate. The cell then holds seven diffusions. At minimum contact and
+diffusion spacing they need 12.49 um (0.68 for the clock inverter, 5.24 for
+the latches, 1.53 for the output and tri-state inverters, 0.68 for each pass
+gate and for the SDC inverter, 1.11 for the clock delay, six breaks of 0.27 um
+and 0.135 um at each edge), which is more than the 12.42 um of 27 sites. The
+drawn cell uses 12.825 um, because the sdc_b contacts and the SDC pin track
+beside the SDC inverter and the wider diffusion of the delay's second inverter
+add 0.335 um.
+
+The enable nfet's drain and the selector's ``clk_d`` side each end a
+diffusion, as the seven diffusions need anyway, so the fault patches
+``tests/faults/enable_unconnected.patch`` and
+``tests/faults/selector_open.patch`` only leave out the enable strap in li1
+and the mcon and pad of the ``clk_d`` tap.

@@ -1,5 +1,7 @@
 """limber_dff_1: transmission-gate master-slave flip-flop, rising edge."""
 
+from typing import NamedTuple
+
 from .. import pcells
 from .. import rules as r
 from . import template
@@ -160,13 +162,16 @@ def bus(cell, x0, x1, track):
 
 
 # CROSSED CLOCK PAIR
-def crossed_pair(cell, x, input_li):
+def crossed_pair(cell, x, input_li, p_drop=None):
     """Two gate lines whose n and p halves take opposite clocks, as a latch's pass gate and keeper do.
 
     The first n gate and the second p gate are one poly net (the mid jog), contacted just
     left of the pair. The first p gate jogs high and left, over that contact and the input
     wall (input_li is where its li crosses the contact row), to its own contact. The second n
     gate jogs low and right to a contact past the pair.
+
+    p_drop moves the first p gate's drop to the contact row to that x and leaves out its
+    contact, for a caller that joins it there in poly.
 
     The p gates sit PAIR_SKEW left of the n gates, and both walls jog to match. The mid jog
     then climbs over the contact row that much sooner, and the second n contact follows it.
@@ -198,11 +203,12 @@ def crossed_pair(cell, x, input_li):
     gate_contact(cell, mid_x)
 
     # high jog, first p gate
-    first_p_x = input_li - r.LI_SPACE - _half(r.LI_WIDTH)
+    first_p_x = input_li - r.LI_SPACE - _half(r.LI_WIDTH) if p_drop is None else p_drop
     cell.rect("poly", first_p, HIGH_JOG[0], first_p + GATE, p_bottom)
     cell.rect("poly", first_p_x - _half(GATE), HIGH_JOG[0], first_p + GATE, HIGH_JOG[1])
     cell.rect("poly", first_p_x - _half(GATE), CONTACT_Y, first_p_x + _half(GATE), HIGH_JOG[0])
-    gate_contact(cell, first_p_x)
+    if p_drop is None:
+        gate_contact(cell, first_p_x)
 
     # low jog, second n gate
     second_n_x = max(riser + GATE + r.POLY_SPACE + pad,
@@ -214,12 +220,27 @@ def crossed_pair(cell, x, input_li):
     return mid_x, first_p_x, second_n_x
 
 
-# CELL
-def build():
-    cell = template.frame(NAME, SITES)
+# LATCHES
+class Latches(NamedTuple):
+    d_li: int                       # D wall's li where it crosses the contact row
+    clk_master_p: int               # contacts of the clock (CLK, or clk_s in a cell that selects it)
+    clk_master_n: int
+    clk_slave_n: int
+    clkb_master: int                # contacts of its complement
+    clkb_slave_p: int
+    clkb_slave_n: int
+    s_contact: int                  # slave inverter's contact, whose poly may run on to the right
+    first_end: int                  # right end of the latch diffusion
 
+
+def latches(cell, origin=ORIGIN, p_drop=None):
+    """Master, slave and slave inverter on one diffusion from the D wall to the SB wall.
+
+    origin is the x of the master's first n gate. The clock and complement contacts are
+    left for the caller to join. p_drop goes to the master's crossed pair.
+    """
     def at(x):
-        return ORIGIN + x
+        return origin + x
 
     rail = 330                      # clears the master inverter's wider diffusion and a contact pad
     li = _half(r.LI_WIDTH)
@@ -228,7 +249,7 @@ def build():
     # MASTER: PASS GATE AND KEEPER, THEN ITS INVERTER
     d_li = at(-475)
     x0 = at(0)
-    clkb_master, clk_master_p, clk_master_n = crossed_pair(cell, x0, d_li)
+    clkb_master, clk_master_p, clk_master_n = crossed_pair(cell, x0, d_li, p_drop)
     m_li = x0 + GATE + r.LICON_GATE_SPACE
 
     x_mb = clk_master_n + pad + r.POLY_SPACE
@@ -270,25 +291,6 @@ def build():
     jogged_wall(cell, sb_cut, sb_li, low_cuts=True)
     first_end = sb_cut + r.LICON + r.LICON_DIFF_ENCLOSURE
 
-    # OUTPUT AND CLOCK INVERTERS
-    second_start = first_end + r.DIFF_SPACE
-    q_li = second_start + r.LICON_DIFF_ENCLOSURE
-    wall(cell, q_li)
-    x_q = q_li + r.LICON + r.LICON_GATE_SPACE
-    column(cell, x_q, nw=W_NOUT, pw=W_POUT)
-    x_clk = x_q + GATE + r.LICON + 2 * r.LICON_GATE_SPACE
-    clk_contact = x_q + GATE + r.POLY_SPACE + pad
-    rail_strip(cell, x_q + GATE, x_clk)
-    column(cell, x_clk, nw=W_NOUT, pw=W_POUT)
-    gate_contact(cell, clk_contact)
-    cb_cut = x_clk + GATE + r.LICON_GATE_SPACE
-    cb_li = clk_contact + li + r.LI_SPACE
-    jogged_wall(cell, cb_cut, cb_li)
-    second_end = cb_cut + r.LICON + r.LICON_DIFF_ENCLOSURE
-
-    # S poly runs under the SB and Q walls to the output inverter
-    cell.rect("poly", s_contact, CONTACT_Y - _half(GATE), x_q + GATE, CONTACT_Y + _half(GATE))
-
     # DIFFUSION
     n_start = x0 - r.LICON_GATE_SPACE - r.LICON - r.LICON_DIFF_ENCLOSURE
     p_start = n_start - PAIR_SKEW
@@ -296,8 +298,6 @@ def build():
     cell.rect("pdiff", p_start, PFET_TOP - W_SMALL, first_end, PFET_TOP)
     cell.rect("pdiff", x_m - r.SD_EXTENSION, PFET_TOP - W_PMASTER, x_m + GATE + r.SD_EXTENSION,
               PFET_TOP)
-    cell.rect("ndiff", second_start, NFET_Y, second_end, NFET_Y + W_NOUT)
-    cell.rect("pdiff", second_start, PFET_TOP - W_POUT, second_end, PFET_TOP)
 
     # LI ROUTES
     # M to the master inverter over the contact row, MB back under it. Past the master's rail
@@ -314,6 +314,37 @@ def build():
     li_column(cell, s_contact, LOWER_CHANNEL[0], CONTACT_Y)
     li_column(cell, sb_contact, CONTACT_Y, UPPER_CHANNEL[1])
     li_run(cell, sb_contact - li, sb_li + r.LICON, UPPER_CHANNEL)
+    return Latches(d_li, clk_master_p, clk_master_n, clk_slave_n, clkb_master, clkb_slave_p,
+                   clkb_slave_n, s_contact, first_end)
+
+
+# CELL
+def build():
+    cell = template.frame(NAME, SITES)
+    li = _half(r.LI_WIDTH)
+    pad = _half(r.LICON) + r.LICON_POLY_ENCLOSURE
+    latch = latches(cell)
+
+    # OUTPUT AND CLOCK INVERTERS
+    second_start = latch.first_end + r.DIFF_SPACE
+    q_li = second_start + r.LICON_DIFF_ENCLOSURE
+    wall(cell, q_li)
+    x_q = q_li + r.LICON + r.LICON_GATE_SPACE
+    column(cell, x_q, nw=W_NOUT, pw=W_POUT)
+    x_clk = x_q + GATE + r.LICON + 2 * r.LICON_GATE_SPACE
+    clk_contact = x_q + GATE + r.POLY_SPACE + pad
+    rail_strip(cell, x_q + GATE, x_clk)
+    column(cell, x_clk, nw=W_NOUT, pw=W_POUT)
+    gate_contact(cell, clk_contact)
+    cb_cut = x_clk + GATE + r.LICON_GATE_SPACE
+    cb_li = clk_contact + li + r.LI_SPACE
+    jogged_wall(cell, cb_cut, cb_li)
+    second_end = cb_cut + r.LICON + r.LICON_DIFF_ENCLOSURE
+    cell.rect("ndiff", second_start, NFET_Y, second_end, NFET_Y + W_NOUT)
+    cell.rect("pdiff", second_start, PFET_TOP - W_POUT, second_end, PFET_TOP)
+
+    # S poly runs under the SB and Q walls to the output inverter
+    cell.rect("poly", latch.s_contact, CONTACT_Y - _half(GATE), x_q + GATE, CONTACT_Y + _half(GATE))
 
     # CLOCK BUSES
     # The CLK bus lands on the pin's own li at the pin track, not over the master's p gate, so
@@ -321,8 +352,8 @@ def build():
     ys = r.pin_tracks_y()
     xs = r.pin_tracks_x(cell.width)
     clk_pin = xs[0]
-    clk_taps = [clk_pin, clk_master_n, clk_slave_n, clk_contact]
-    clkb_taps = [clkb_master, clkb_slave_p, clkb_slave_n]
+    clk_taps = [clk_pin, latch.clk_master_n, latch.clk_slave_n, clk_contact]
+    clkb_taps = [latch.clkb_master, latch.clkb_slave_p, latch.clkb_slave_n]
     low = CLK_TRACK - _half(r.MCON)
     high = CLKB_TRACK + _half(r.MCON)
     for x in clk_taps[1:]:
@@ -341,9 +372,9 @@ def build():
 
     # PINS
     half = _half(r.LI_WIDTH)
-    cell.rect("locali", clk_pin - half, ys[0] - half, clk_master_p + li, CONTACT_Y)
+    cell.rect("locali", clk_pin - half, ys[0] - half, latch.clk_master_p + li, CONTACT_Y)
     d_pin = xs[1]
-    cell.rect("locali", d_li, ys[0] - half, d_pin + half, ys[0] + half)
+    cell.rect("locali", latch.d_li, ys[0] - half, d_pin + half, ys[0] + half)
     q_pin = min(x for x in xs if x - half > q_li)
     cell.rect("locali", q_li, ys[2] - half, q_pin + half, ys[2] + half)
     template.pin(cell, "locali", clk_pin, ys[0], "CLK", 1, "input")

@@ -1,0 +1,165 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from limber import sdc
+from limber.char import corners, engine
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells/limber_sdcff_1.spice"
+STATIC_PATCH = ROOT / "tests/faults/selector_static.patch"
+VDD = 1.8
+
+
+# SDC CHANGES
+def test_changes_cover_phases_and_both_edges():
+    changes = sdc.toggle_changes()
+    per_place = 16 + 2 * 61
+    assert len(changes) == 2 * per_place
+    labels = {change.label for change in changes}
+    assert "CLK rise -300 ps" in labels and "CLK rise +300 ps" in labels
+    assert "CLK fall -300 ps" in labels and "CLK fall +300 ps" in labels
+    assert "phase 15/16" in labels
+    for label in labels:
+        assert sorted(c.level for c in changes if c.label == label) == [0, 1]
+
+
+def test_changes_alternate_one_a_cycle():
+    changes = sdc.toggle_changes()
+    cycles = [change.cycle for change in changes]
+    assert cycles == sorted(set(cycles))
+    levels = [change.level for change in changes]
+    assert all(a != b for a, b in zip(levels, levels[1:]))
+    points = sdc.sdc_wave(changes)
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+
+
+def test_wave_refuses_a_repeated_level():
+    changes = [sdc.Change(3, 0.0, 1, "a"), sdc.Change(4, 0.0, 1, "b")]
+    with pytest.raises(sdc.BenchError, match="already 1"):
+        sdc.sdc_wave(changes)
+
+
+def test_wave_refuses_overlapping_changes():
+    changes = [sdc.Change(3, 0.2e-9, 1, "a"), sdc.Change(3, 0.25e-9, 0, "b")]
+    with pytest.raises(sdc.BenchError, match="overlaps"):
+        sdc.sdc_wave(changes)
+
+
+# CORRUPT SAMPLES
+def alternating(count):
+    q = [VDD * (k % 2) for k in range(count)]
+    return q, [VDD - level for level in q]
+
+
+def test_clean_toggle_has_no_corruption():
+    q, d = alternating(8)
+    assert sdc.corrupt_samples(q, d, VDD) == []
+
+
+def test_a_missed_toggle_is_counted():
+    q = [0.0, VDD, 0.0, VDD, VDD, 0.0, VDD, 0.0]
+    d = [VDD - level for level in q]
+    assert sdc.corrupt_samples(q, d, VDD) == [3]
+
+
+def test_level_just_past_the_rail_share_is_corrupt():
+    q, d = alternating(4)
+    q[2] = 0.1 * VDD
+    assert sdc.corrupt_samples(q, d, VDD) == []
+    q[2] = 0.1 * VDD + 1e-3
+    assert sdc.corrupt_samples(q, d, VDD) == [1]
+    q[2] = 0.0
+    d[1] = 0.9 * VDD - 1e-3
+    assert sdc.corrupt_samples(q, d, VDD) == [1]
+
+
+def test_sample_lists_must_match():
+    with pytest.raises(sdc.BenchError):
+        sdc.corrupt_samples([0.0, VDD], [VDD], VDD)
+    with pytest.raises(sdc.BenchError):
+        sdc.corrupt_samples([0.0], [VDD], VDD)
+
+
+def test_samples_are_read_once_each():
+    text = "q_0 = 0\nd_0 = 1.8\nq_1 = 1.8\n"
+    with pytest.raises(sdc.BenchError, match="d_1"):
+        sdc.read_samples(text, 3)
+    with pytest.raises(sdc.BenchError, match="2 values"):
+        sdc.printed("q_0 = 0\nq_0 = 1\n", "q_0")
+    with pytest.raises(sdc.BenchError, match="not a number"):
+        sdc.printed("q_0 = failed\n", "q_0")
+    with pytest.raises(sdc.BenchError, match="finite"):
+        sdc.printed("q_0 = nan\n", "q_0")
+
+
+# GAIN RATIOS
+def raw_delays(**changes):
+    raw = {f"{kind}_{edge}_sdc{mode}": 200e-12 for kind in ("tcq", "dq") for edge in ("rise", "fall")
+           for mode in (0, 1)}
+    raw.update(changes)
+    return raw
+
+
+def test_ratio_is_sdc1_over_sdc0():
+    figures = sdc.gain_figures(raw_delays(dq_rise_sdc1=150e-12, tcq_fall_sdc1=260e-12))
+    assert figures["dq_ratio"] == pytest.approx(1.0)
+    assert figures["tcq_ratio"] == pytest.approx(1.3)
+    figures = sdc.gain_figures(raw_delays(dq_rise_sdc1=150e-12, dq_fall_sdc1=180e-12))
+    assert figures["dq_ratio"] == pytest.approx(0.9)
+
+
+def test_ratio_takes_the_worse_edge_in_either_order():
+    first = sdc.gain_figures(raw_delays(dq_rise_sdc1=170e-12, dq_fall_sdc1=190e-12))
+    second = sdc.gain_figures(raw_delays(dq_rise_sdc1=190e-12, dq_fall_sdc1=170e-12))
+    assert first["dq_ratio"] == pytest.approx(0.95) == second["dq_ratio"]
+
+
+def test_a_missed_capture_or_missing_delay_fails():
+    with pytest.raises(sdc.BenchError, match="did not take"):
+        sdc.gain_figures(raw_delays(dq_fall_sdc1=sdc.MISS))
+    with pytest.raises(sdc.BenchError, match="did not take"):
+        sdc.gain_figures(raw_delays(tcq_rise_sdc0=0.0))
+    raw = raw_delays()
+    del raw["tcq_fall_sdc0"]
+    with pytest.raises(sdc.BenchError, match="no tcq_fall_sdc0"):
+        sdc.gain_figures(raw)
+
+
+# PATCHED SELECTOR
+def run_toggle(netlist, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    corner = corners.find("tt_025C_1v80", ROOT / "signoff/limber.limits.toml")
+    header = folder / "header.spice"
+    header.write_text("\n".join(corners.header(corner)) + "\n")
+    changes = sdc.toggle_changes()
+    text, cycles = sdc.toggle_deck(header, netlist, changes)
+    (folder / "sdc_toggle.sp").write_text(text)
+    (folder / ".spiceinit").write_text(engine.SPICEINIT)
+    done = subprocess.run(["ngspice", "-b", "sdc_toggle.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "sdc_toggle.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        pytest.fail(f"ngspice exited with {done.returncode}; see {folder}/sdc_toggle.log")
+    q, d = sdc.read_samples(done.stdout, cycles)
+    return sdc.corrupt_samples(q, d, corner.vdd)
+
+
+def test_static_clk_d_patch_says_so():
+    first = STATIC_PATCH.read_text().splitlines()[0]
+    assert first.lower().startswith("deliberate test bug")
+
+
+def test_selector_switching_between_unequal_inputs_corrupts(tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(SCHEMATIC, tmp_path / "cells")
+    done = subprocess.run(["patch", "-p1", "-i", str(STATIC_PATCH)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert len(run_toggle(tmp_path / "cells/limber_sdcff_1.spice", tmp_path)) > 0
+
+
+def test_schematic_keeps_every_sample(tmp_path):
+    assert run_toggle(SCHEMATIC, tmp_path) == []

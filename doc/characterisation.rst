@@ -81,8 +81,8 @@ Flip-flops
 A flip-flop is described in ``limber/char/cells.toml`` by its ``ff`` group
 (``clocked_on`` and ``next_state``) and an output whose function is ``IQ``.
 Inputs other than the clock and data are mode pins (SDC): every figure is
-measured once for each level of them and carries that level as its ``when``
-condition. ``limber/char/sequential.py`` runs the trials in rounds, one
+measured once for each condition of the description and carries it as its
+``when`` (see Mode pins below). ``limber/char/sequential.py`` runs the trials in rounds, one
 ngspice process a round, so that the bisection of every constraint moves one
 step a round.
 
@@ -95,6 +95,13 @@ trial) it is settled 0.8 ns before, the lead of a search's passing end. With
 about 0.3 ns, the kit's flip-flop at ss, whose setup for falling D is about
 0.26 ns, gave a hold of +161 ps for rising D. With 0.8 ns it gives -59 ps, and
 the kit's own Liberty gives -55 ps at 10 ps slews.
+
+The preamble pulse is 0.4 ns wide, the inputs are free half that later, and a
+power or leakage trial moves D 0.4 ns after it raises CLK. A slow cell sets
+``lead_ns`` in its description to stretch all three. limber_sdcff_1 uses
+0.8 ns (inputs free at 1.3 ns). With 0.4 ns, on the extracted netlist at ss
+and SDC = 1, Q was still at 0.91 V when the inputs were freed, and a leakage
+trial ended without its stored 1.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +159,12 @@ returning a bound. The brackets follow from the ramps: for setup and hold the
 failing end puts the whole D ramp 0.1 ns on the wrong side of the CLK ramp, and
 the passing end puts it 0.8 ns on the right side. A pulse search runs from a
 pulse that peaks at a quarter of the swing to one 0.8 ns longer than its ramp.
+In a cell with mode pins the failing end of each setup search moves out by
+how much later that mode's clock-to-Q is than the fastest mode's, at the same
+CLK slew and the constraint load, and the worse Q edge. Those ends run in the
+round after the tables. On the extracted limber_sdcff_1 at tt, D falling still
+reached Q at SDC = 1 when it moved 167 ps after the CLK edge, the plain
+failing end.
 Clock-to-Q, constraint and power trials use a time step of at most 10 ps. On
 sky130_fd_sc_hd__dfxtp_1 at tt this moved clock-to-Q by 0.1 ps against a 1 ps
 step.
@@ -161,6 +174,127 @@ clock edge. Its specify block gives the clock-to-Q path at the middle grid
 point, and ``$setuphold`` and ``$width`` checks at the first entry of the
 constraint tables (both slews 0.04 ns), taking the later of the rise and fall
 constraint.
+
+Mode pins
+---------
+
+limber_sdcff_1 has one mode pin, SDC. At SDC = 0 its latches are clocked by
+CLK, and at SDC = 1 by CLK delayed through two inverters (clk_d), which runs
+freely. At SDC = 1 a tri-state inverter also drives Q. Its entry in
+``cells.toml`` names the conditions, ``conditions = ["!SDC", "SDC"]``, and
+``describe.py`` rejects the description unless:
+
+- every condition parses and uses mode pins only,
+- every condition fixes every mode pin, because each is simulated as one state,
+- every state of the mode pins is selected by exactly one condition, so that a
+  missing state, a repeated or overlapping condition and one that is never
+  true (``SDC&!SDC``) are errors,
+- a flip-flop with mode pins has the key, and a cell without them does not.
+
+Every figure of the flip-flop is measured once for each condition. The
+Liberty gives ``when`` and ``sdf_cond`` to the clock-to-Q arcs, the D setup
+and hold and the CLK ``min_pulse_width``, and ``when`` alone to the
+``internal_power`` groups. The SDC pin gets its capacitance and energy from an
+SDC pulse with D and Q at 0 and CLK held low, then high (``internal_power``
+``when`` !CLK and CLK). In the Verilog model each clock-to-Q path has an
+``if`` on SDC and each D and CLK check an ``&&&`` on SDC.
+
+SDC setup and hold
+~~~~~~~~~~~~~~~~~~
+
+The selector's two inputs differ only for a few gate delays after each CLK
+edge, so we look for a window around the rising edge in which SDC must not
+move. Each trial loads Q with the old level, settles D at the new level 0.8 ns
+before the CLK edge and holds it, keeps CLK high after the edge and moves SDC
+once. A trial passes when Q ends at D without crossing 50% a second time and
+clock-to-Q is at most 10% above the slower mode's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - CLK and SDC slew
+     - 0.04 ns
+   * - Q load
+     - 7.07 fF, the load of the other constraint trials
+   * - Reference clock-to-Q
+     - the larger of the SDC = 0 and SDC = 1 table entries at that slew and
+       load, for the same Q edge
+   * - Scan
+     - SDC 50% point from 0.3 ns before to 0.3 ns after the CLK 50% point in
+       20 ps steps, for SDC rising and falling, each with Q rising and falling
+       (124 trials in the first round)
+   * - Bisection
+     - 5 steps on each side of each failing run of the scan, between its last
+       passing and first failing point (0.6 ps)
+
+Setup is taken from the passing bound before the earliest failing run and hold
+from the one after the latest, and for each the worse Q edge is kept. These
+are written as scalar ``setup_rising`` and ``hold_rising`` on SDC, related to
+CLK, with a ``rise_constraint`` or ``fall_constraint`` only for an SDC edge
+whose scan failed, and the Verilog model gets a ``$setuphold`` on that edge.
+A scan that fails at either end stops the run, because the window is wider
+than the scan. An edge that never fails gets no constraint, and its scan stays
+in the JSON under ``mode_pin``.
+
+On the extracted netlist neither SDC edge left a window at either corner.
+SDC rising after the clock keeps the SDC = 0 capture and adds the second
+driver, which only hastens Q. SDC falling after the clock turns off that
+driver while Q moves. Its worst points were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SDC edge
+     - Q edge
+     - Reference (ps)
+     - Worst in scan (ps)
+     - Limit (ps)
+   * - tt_025C_1v80
+     - fall, 300 ps after CLK
+     - fall
+     - 556.1
+     - 578.0
+     - 611.7
+   * - ss_n40C_1v62
+     - fall, 300 ps after CLK
+     - fall
+     - 986.6
+     - 917.7
+     - 1085.2
+
+What the scan does not cover:
+
+- D is held. On the schematic we also tried D leaving the captured level at
+  the later of the two modes' D hold (the SDC = 1 hold, 94 ps for D falling at
+  tt). SDC falling after the clock then failed up to the end of the scan (Q
+  falling at tt, both Q edges at ss), and at tt Q ended wrong for SDC 40 to
+  120 ps after the clock. At that hold D alone already pushes clock-to-Q out
+  by up to 10%, which leaves the SDC edge no margin, so that form was dropped.
+  A probe of the trial with SDC falling 80 ps after CLK showed clk_s, which the
+  0.42 um selector drives, at about 0.9 V 110 ps after the CLK edge, so the
+  master was still open when D left.
+- SDC rising just after the falling CLK edge, where the latch clock rises
+  again while CLK is low (row 1 of the design review), is no setup or hold to
+  the rising edge and is left to the sdc_toggle bench.
+
+signoff's logic, liberty and arcs checks on limber_sdcff_1 alone passed at
+both corners with these figures. The liberty check finds no missing arc, so
+an SDC pin without a constraint is accepted.
+
+Cost
+~~~~
+
+A corner of limber_sdcff_1 runs 770 trials in 12 rounds. On the extracted
+netlist it took 1,066 CPU-s at tt and 1,081 CPU-s at ss, against 190 and 200
+CPU-s on the schematic. Round 0 holds 338 trials and took about 465 s, each
+bisection round about 55 s for 40 trials. The scan is 124 of the round 0
+trials. Both modes double the trials of limber_dff_1, and an extracted trial
+of limber_sdcff_1 costs about 1.4 CPU-s against 0.55 CPU-s for limber_dff_1,
+so the two corners alone take about 18 minutes on 2 cores, past the 15-minute
+line of the budget note.
 
 Setup two ways
 --------------

@@ -208,6 +208,9 @@ def flop_pins(result, lines):
             lines.append("      }")
     lines.append("    }")
 
+    if ff.get("modes"):
+        mode_pin(result, lines)
+
     for output, info in result["outputs"].items():
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{info["function"]}";',
                   f"      max_capacitance : {number(info['max_capacitance_pf'])};",
@@ -226,6 +229,52 @@ def flop_pins(result, lines):
             table(lines, 8, "fall_power", "energy_template", slews, loads, mode["clock_to_q"]["fall_energy_pj"])
             lines.append("      }")
         lines.append("    }")
+
+
+def mode_pin(result, lines):
+    """The mode pin: capacitance, energy with CLK high and low, and setup and hold on each edge with a window."""
+    ff = result["ff"]
+    clock = ff["clocked_on"]
+    slews = result["index"]["slew_ns"]
+    info = result.get("mode_pin")
+    if info is None:
+        raise LibertyError(f"{result['cell']}: mode pins {', '.join(ff['modes'])} but no mode_pin results")
+    pin = info.get("pin")
+    if ff["modes"] != [pin] or pin not in result["inputs"]:
+        raise LibertyError(f"{result['cell']}: mode_pin results are for {pin!r}, not the mode pins {ff['modes']}")
+    for key in ("energy", "edges"):
+        if key not in info:
+            raise LibertyError(f"{result['cell']}: mode_pin results have no '{key}'")
+    for name, edge in ((n, e) for n in ("clock_0", "clock_1") for e in ("rise", "fall")):
+        if len(info["energy"].get(name, {}).get(edge, [])) != len(slews):
+            raise LibertyError(f"{result['cell']}: {pin} has no {edge} energy at {name}")
+    if set(info["edges"]) != {"rise", "fall"}:
+        raise LibertyError(f"{result['cell']}: {pin} results cover edges {sorted(info['edges'])}, not rise and fall")
+    input_pin_head(lines, pin, result["inputs"][pin], slews[-1])
+    for name, clock_state in (("clock_1", clock), ("clock_0", f"!{clock}")):
+        energy = info["energy"][name]
+        lines.append("      internal_power () {")
+        condition_lines(lines, 8, clock_state, sdf=False)
+        for edge in ("rise", "fall"):
+            vector(lines, 8, f"{edge}_power", "input_energy_template", slews, energy[edge])
+        lines.append("      }")
+    found = {}
+    for edge in ("rise", "fall"):
+        bounds = info["edges"][edge]
+        setup, hold = bounds.get("setup_ns"), bounds.get("hold_ns")
+        if (setup is None) != (hold is None):
+            raise LibertyError(f"{result['cell']}: {pin} {edge} has a setup or a hold but not both")
+        for value in (setup, hold):
+            if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
+                raise LibertyError(f"{result['cell']}: {pin} {edge} constraint {value!r} is no number")
+        if setup is not None:
+            found[edge] = {"setup": setup, "hold": hold}
+    for kind in ("setup", "hold") if found else ():
+        lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind}_rising;"]
+        for edge, values in found.items():
+            lines.append(f'        {edge}_constraint (scalar) {{ values ("{number(values[kind])}"); }}')
+        lines.append("      }")
+    lines.append("    }")
 
 
 def write(corner_name, results):

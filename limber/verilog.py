@@ -51,6 +51,26 @@ def condition_of(timing):
     return boolean.to_verilog(boolean.parse(timing.get("when")))
 
 
+def mode_pin_checks(cell, clock, pin):
+    """$setuphold of a mode pin's edges on the rising clock, for each edge that Liberty constrains."""
+    name = pin.args[0]
+    values = {}
+    for timing in pin.all("timing"):
+        kind = timing.get("timing_type")
+        if kind not in ("setup_rising", "hold_rising") or timing.get("related_pin") != clock:
+            raise VerilogError(f"{cell.args[0]}: {name} has a {kind} check on {timing.get('related_pin')}")
+        for edge in ("rise", "fall"):
+            if timing.all(f"{edge}_constraint"):
+                values.setdefault(edge, {})[kind] = scalar(timing, f"{edge}_constraint")
+    checks = []
+    for edge, found in values.items():
+        if set(found) != {"setup_rising", "hold_rising"}:
+            raise VerilogError(f"{cell.args[0]}: {name} {edge} lacks a setup or hold check")
+        checks.append(f"    $setuphold(posedge {clock}, {'posedge' if edge == 'rise' else 'negedge'} {name}, "
+                      f"{found['setup_rising']:.4f}, {found['hold_rising']:.4f});")
+    return checks
+
+
 def flop_body(cell, outputs):
     """Behaviour and specify block of a rising-edge flip-flop."""
     ff = cell.one("ff")
@@ -87,6 +107,10 @@ def flop_body(cell, outputs):
             raise VerilogError(f"{cell.args[0]}: {data} lacks a setup or hold check")
         event = f"posedge {clock}" + (f" &&& ({condition})" if condition else "")
         checks.append(f"    $setuphold({event}, {data}, {values['setup_rising']:.4f}, {values['hold_rising']:.4f});")
+    for name, pin in pins.items():
+        if name in (clock, data) or pin.get("direction") != "input":
+            continue
+        checks += mode_pin_checks(cell, clock, pin)
     for timing in pins[clock].all("timing"):
         if timing.get("timing_type") != "min_pulse_width":
             raise VerilogError(f"{cell.args[0]}: {clock} has a {timing.get('timing_type')} check")

@@ -1,8 +1,9 @@
 import json
+from pathlib import Path
 
 import pytest
 
-from limber import libparse, liberty, verilog
+from limber import layouts, libparse, liberty, verilog
 
 SLEWS = [0.01, 0.04, 0.15, 0.5, 1.5]
 LOADS = [0.0005, 0.002, 0.007, 0.03, 0.1]
@@ -121,4 +122,134 @@ def test_flop_missing_hold_fails(tmp_path):
     data = cell.one("pin", "D")
     data.groups = [g for g in data.groups if not (g.kind == "timing" and g.get("timing_type") == "hold_rising")]
     with pytest.raises(verilog.VerilogError, match="lacks a setup or hold"):
+        verilog.module(cell, "x.lib")
+
+
+# MODE PIN
+CASE = Path(__file__).parent / "cases" / "char" / "limber_sdcff_1" / "tt_025C_1v80.json"
+
+
+@pytest.fixture
+def sdcff(monkeypatch):
+    """The hand-written limber_sdcff_1 case; area is not what these tests check, so any site count serves."""
+    if "limber_sdcff_1" not in layouts.SITES:
+        monkeypatch.setitem(layouts.SITES, "limber_sdcff_1", 1)
+    return json.loads(CASE.read_text())
+
+
+def sdcff_cell(tmp_path, item):
+    return library_of(tmp_path, item).one("cell", "limber_sdcff_1")
+
+
+def test_case_reads_from_its_folder(sdcff):
+    results = liberty.load("tt_025C_1v80", ["limber_sdcff_1"], char=CASE.parent.parent)
+    assert results[0]["mode_pin"]["pin"] == "SDC"
+
+
+def test_mode_pin_capacitance_and_energy(tmp_path, sdcff):
+    pin = sdcff_cell(tmp_path, sdcff).one("pin", "SDC")
+    assert pin.get("direction") == "input"
+    assert float(pin.get("capacitance")) == pytest.approx(0.00245)
+    assert float(pin.get("rise_capacitance")) == pytest.approx(0.0025)
+    powers = pin.all("internal_power")
+    assert [p.get("when") for p in powers] == ["CLK", "!CLK"]
+    assert all("sdf_cond" not in p.attributes for p in powers)
+    assert libparse.numbers(powers[1].one("fall_power").get("values")[0]) == [[0.005] * 5]
+
+
+def test_mode_pin_constraint_on_the_edge_with_a_window(tmp_path, sdcff):
+    pin = sdcff_cell(tmp_path, sdcff).one("pin", "SDC")
+    timings = pin.all("timing")
+    assert [(t.get("timing_type"), t.get("related_pin")) for t in timings] == [
+        ("setup_rising", "CLK"), ("hold_rising", "CLK")]
+    assert libparse.numbers(timings[0].one("rise_constraint").get("values")[0]) == [[-0.0125]]
+    assert libparse.numbers(timings[1].one("rise_constraint").get("values")[0]) == [[0.0712]]
+    assert all(not t.all("fall_constraint") and "when" not in t.attributes for t in timings)
+
+
+def test_mode_pin_constraints_on_both_edges(tmp_path, sdcff):
+    sdcff["mode_pin"]["edges"]["fall"].update(setup_ns=0.031, hold_ns=0.018)
+    setup, hold = sdcff_cell(tmp_path, sdcff).one("pin", "SDC").all("timing")
+    assert libparse.numbers(setup.one("fall_constraint").get("values")[0]) == [[0.031]]
+    assert libparse.numbers(hold.one("fall_constraint").get("values")[0]) == [[0.018]]
+    assert libparse.numbers(hold.one("rise_constraint").get("values")[0]) == [[0.0712]]
+
+
+def test_mode_pin_without_window_has_no_constraint(tmp_path, sdcff):
+    sdcff["mode_pin"]["edges"]["rise"].update(setup_ns=None, hold_ns=None)
+    cell = sdcff_cell(tmp_path, sdcff)
+    assert cell.one("pin", "SDC").all("timing") == []
+    text = verilog.module(cell, "x.lib")
+    assert "posedge SDC" not in text and "negedge SDC" not in text
+
+
+def test_every_arc_that_sdc_changes_is_conditional(tmp_path, sdcff):
+    cell = sdcff_cell(tmp_path, sdcff)
+    for name, kinds in (("Q", ["rising_edge"] * 2), ("CLK", ["min_pulse_width"] * 2),
+                        ("D", ["setup_rising", "setup_rising", "hold_rising", "hold_rising"])):
+        timings = cell.one("pin", name).all("timing")
+        assert [t.get("timing_type") for t in timings] == kinds
+        assert [t.get("when") for t in timings] == ["!SDC", "SDC"] * (len(kinds) // 2)
+        assert all(t.get("sdf_cond") == t.get("when") for t in timings)
+    for name in ("Q", "CLK"):
+        powers = cell.one("pin", name).all("internal_power")
+        assert [p.get("when") for p in powers] == ["!SDC", "SDC"]
+        assert all("sdf_cond" not in p.attributes for p in powers)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_condition_stays_with_its_tables(tmp_path, sdcff, order):
+    sdcff["modes"] = [sdcff["modes"][k] for k in order]
+    cell = sdcff_cell(tmp_path, sdcff)
+    for mode in sdcff["modes"]:
+        arc = [t for t in cell.one("pin", "Q").all("timing") if t.get("when") == mode["when"]]
+        assert libparse.numbers(arc[0].one("cell_rise").get("values")[0]) == mode["clock_to_q"]["cell_rise"]
+        setup = [t for t in cell.one("pin", "D").all("timing")
+                 if t.get("when") == mode["when"] and t.get("timing_type") == "setup_rising"]
+        assert libparse.numbers(setup[0].one("rise_constraint").get("values")[0]) == mode["setup"]["rise"]
+
+
+def test_sdcff_model(tmp_path, sdcff):
+    text = verilog.module(sdcff_cell(tmp_path, sdcff), "lib/x.lib")
+    assert "module limber_sdcff_1 (CLK, D, SDC, Q" in text and "input SDC;" in text
+    assert "always @(posedge CLK)" in text and "IQ <= D;" in text
+    slow, fast = sdcff["modes"][1]["clock_to_q"], sdcff["modes"][0]["clock_to_q"]
+    assert (f"if (SDC) (posedge CLK => (Q +: D)) = ({slow['cell_rise'][2][2]:.4f}, "
+            f"{slow['cell_fall'][2][2]:.4f});") in text
+    assert (f"if (~SDC) (posedge CLK => (Q +: D)) = ({fast['cell_rise'][2][2]:.4f}, "
+            f"{fast['cell_fall'][2][2]:.4f});") in text
+    assert "$setuphold(posedge CLK &&& (~SDC), D, 0.0400, 0.0230);" in text
+    assert "$setuphold(posedge CLK &&& (SDC), D, -0.0270, 0.0940);" in text
+    assert "$width(posedge CLK &&& (SDC), 0.1580);" in text
+    assert "$setuphold(posedge CLK, posedge SDC, -0.0125, 0.0712);" in text
+    assert "negedge SDC" not in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda item: item.pop("mode_pin"), "no mode_pin"),
+    (lambda item: item["mode_pin"].update(pin="SDX"), "not the mode pins"),
+    (lambda item: item["mode_pin"].pop("edges"), "no 'edges'"),
+    (lambda item: item["mode_pin"]["edges"].pop("fall"), "not rise and fall"),
+    (lambda item: item["mode_pin"]["edges"]["rise"].update(hold_ns=None), "not both"),
+    (lambda item: item["mode_pin"]["edges"]["rise"].update(hold_ns="0.07"), "no number"),
+    (lambda item: item["mode_pin"]["energy"].pop("clock_1"), "no rise energy at clock_1"),
+    (lambda item: item["mode_pin"]["energy"]["clock_0"].update(fall=[0.005] * 4), "no fall energy")])
+def test_missing_or_garbled_mode_pin_fails(tmp_path, sdcff, change, message):
+    change(sdcff)
+    with pytest.raises(liberty.LibertyError, match=message):
+        sdcff_cell(tmp_path, sdcff)
+
+
+def test_mode_pin_setup_without_hold_fails_in_verilog(tmp_path, sdcff):
+    cell = sdcff_cell(tmp_path, sdcff)
+    pin = cell.one("pin", "SDC")
+    pin.groups = [g for g in pin.groups if not (g.kind == "timing" and g.get("timing_type") == "hold_rising")]
+    with pytest.raises(verilog.VerilogError, match="SDC rise lacks a setup or hold"):
+        verilog.module(cell, "x.lib")
+
+
+def test_mode_pin_check_on_another_clock_fails(tmp_path, sdcff):
+    cell = sdcff_cell(tmp_path, sdcff)
+    cell.one("pin", "SDC").all("timing")[0].attributes["related_pin"] = "D"
+    with pytest.raises(verilog.VerilogError, match="setup_rising check on D"):
         verilog.module(cell, "x.lib")

@@ -249,11 +249,67 @@ def test_flop_output_must_be_state():
                                   "ff": {"clocked_on": "CLK", "next_state": "D"}, "max_load_pf": 0.1})
 
 
+def moded_flop(conditions, inputs=("CLK", "D", "SDC")):
+    entry = {"inputs": list(inputs), "outputs": {"Q": "IQ"}, "ff": {"clocked_on": "CLK", "next_state": "D"},
+             "max_load_pf": 0.1}
+    if conditions is not None:
+        entry["conditions"] = conditions
+    return describe.make_cell("sdcff", entry)
+
+
 def test_flop_modes_are_other_inputs():
-    cell = describe.make_cell("sdcff", {"inputs": ["CLK", "D", "SDC"], "outputs": {"Q": "IQ"},
-                                        "ff": {"clocked_on": "CLK", "next_state": "D"}, "max_load_pf": 0.1})
+    cell = moded_flop(["!SDC", "SDC"])
     assert cell.flop.modes == ["SDC"] and cell.arcs == []
-    assert list(sequential.mode_states(cell.flop)) == [{"SDC": 0}, {"SDC": 1}]
+    assert sequential.mode_states(cell.flop) == [("!SDC", {"SDC": 0}), ("SDC", {"SDC": 1})]
+
+
+def test_conditions_keep_their_order_and_text():
+    cell = moded_flop(["SDC", "SDC'"])
+    assert sequential.mode_states(cell.flop) == [("SDC", {"SDC": 1}), ("SDC'", {"SDC": 0})]
+
+
+def test_two_mode_pins_need_four_conditions():
+    cell = moded_flop(["!S&!T", "!S&T", "S&!T", "S&T"], ("CLK", "D", "S", "T"))
+    assert [state for _, state in cell.flop.conditions] == [
+        {"S": 0, "T": 0}, {"S": 0, "T": 1}, {"S": 1, "T": 0}, {"S": 1, "T": 1}]
+
+
+@pytest.mark.parametrize("conditions, message", [
+    (None, "need a 'conditions' list"),
+    (["SDC"], "no condition covers !SDC"),
+    (["!SDC", "SDC", "SDC"], "select the same state"),
+    (["!SDC", "!!SDC", "SDC"], "select the same state"),
+    (["!SDC", "SDC&!SDC", "SDC"], "never true"),
+    (["!SDC", "SDC|!SDC"], "leaves mode pins open"),
+    (["!SDC", "D"], "not mode pins"),
+    (["!SDC", "SDX"], "not mode pins"),
+    (["!SDC", "SDC&"], "condition 'SDC&'"),
+    ([], "list of Liberty conditions"),
+    ("SDC", "list of Liberty conditions"),
+    (["!SDC", 1], "list of Liberty conditions")])
+def test_bad_conditions_fail(conditions, message):
+    with pytest.raises(describe.DescriptionError, match=message):
+        moded_flop(conditions)
+
+
+def test_conditions_without_mode_pins_fail():
+    with pytest.raises(describe.DescriptionError, match="no mode pins"):
+        moded_flop(["!SDC", "SDC"], ("CLK", "D"))
+    with pytest.raises(describe.DescriptionError, match="belongs to a flip-flop"):
+        describe.make_cell("inv", {"inputs": ["A"], "outputs": {"Y": "!A"}, "max_load_pf": 0.1,
+                                   "conditions": ["A"]})
+
+
+def test_flop_without_mode_pins_needs_no_conditions():
+    cells = describe.load()
+    assert cells["limber_dff_1"].flop.conditions == []
+    assert sequential.mode_states(cells["limber_dff_1"].flop) == [("", {})]
+    assert [when for when, _ in cells["limber_sdcff_1"].flop.conditions] == ["!SDC", "SDC"]
+
+
+def test_mode_pins_without_conditions_fail_in_characterisation():
+    with pytest.raises(CharError, match="no conditions"):
+        sequential.mode_states(describe.Flop("CLK", "D", ["SDC"]))
 
 
 def test_not_a_flop_fails():
@@ -272,3 +328,59 @@ def test_sweep_ends_at_the_bisection_reference():
     assert offsets[0] == fail_end and offsets[-1] == pass_end
     assert offsets[1] - offsets[0] == pytest.approx(sequential.SWEEP_STEP)
     assert offsets[-2] <= sequential.SWEEP_LAST
+
+
+# LATE MODES
+@pytest.mark.parametrize("delays, expected", [
+    ({"!SDC": 555e-12, "SDC": 882e-12}, {"!SDC": 0.0, "SDC": 327e-12}),
+    ({"SDC": 882e-12, "!SDC": 555e-12}, {"SDC": 327e-12, "!SDC": 0.0}),
+    ({"": 300e-12}, {"": 0.0})])
+def test_late_modes_against_the_fastest(delays, expected):
+    found = sequential.late_modes(delays)
+    assert found == {name: pytest.approx(value, abs=1e-18) for name, value in expected.items()}
+
+
+@pytest.mark.parametrize("delays", [{}, {"!SDC": 5e-10, "SDC": None}, {"!SDC": 5e-10, "SDC": True}])
+def test_late_modes_garbled_fails(delays):
+    with pytest.raises(CharError):
+        sequential.late_modes(delays)
+
+
+def test_late_bracket_moves_only_the_failing_end():
+    fail_end, pass_end = sequential.bracket("setup", 0.04, 0.5)
+    late_fail, late_pass = sequential.bracket("setup", 0.04, 0.5, late=0.3e-9)
+    assert late_fail == pytest.approx(fail_end - 0.3e-9) and late_pass == pass_end
+
+
+def test_late_setup_trial_runs_past_its_data_edge():
+    fail_end, _ = sequential.bracket("setup", 0.04, 0.04, late=0.4e-9)
+    trial = sequential.constraint_trial(FLOP, {}, "setup", 0.04, 0.04, "fall", fail_end, 0.007, late=0.4e-9)
+    data = trial.inputs["D"].points
+    assert data[-1][0] + sequential.settle_time(0.007) <= trial.stop + 1e-15
+
+
+# LEAD
+def test_default_lead_keeps_the_preamble():
+    assert sequential.ready(FLOP) == pytest.approx(0.7e-9)
+    clock = sequential.preamble(FLOP, 1, {})["CLK"].points
+    assert [t for t, _ in clock][1:4:2] == pytest.approx([0.1e-9, 0.5e-9])
+
+
+def test_lead_stretches_the_trials():
+    cell = describe.load()["limber_sdcff_1"]
+    assert cell.flop.lead == pytest.approx(0.8e-9)
+    assert sequential.ready(cell.flop) == pytest.approx(1.3e-9)
+    trial = sequential.leakage_trial(cell.flop, {"SDC": 1}, 1, 0, 1)
+    data = trial.inputs["D"].points
+    assert data[-2][0] == pytest.approx(1.3e-9 + sequential.fast_ramp() + 0.8e-9)
+
+
+@pytest.mark.parametrize("lead, message", [(0.0, "not a lead"), (9, "not a lead"), ("0.8", "not a lead"),
+                                           (True, "not a lead")])
+def test_bad_lead_fails(lead, message):
+    entry = {"inputs": ["CLK", "D"], "outputs": {"Q": "IQ"}, "ff": {"clocked_on": "CLK", "next_state": "D"},
+             "max_load_pf": 0.1, "lead_ns": lead}
+    with pytest.raises(describe.DescriptionError, match=message):
+        describe.make_cell("ff", entry)
+    with pytest.raises(describe.DescriptionError, match="belongs to a flip-flop"):
+        describe.make_cell("inv", {"inputs": ["A"], "outputs": {"Y": "!A"}, "max_load_pf": 0.1, "lead_ns": 0.8})

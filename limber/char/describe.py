@@ -9,6 +9,7 @@ from . import boolean
 
 DESCRIPTIONS = Path(__file__).with_name("cells.toml")
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+LEAD_S = 0.4e-9
 
 
 class DescriptionError(ValueError):
@@ -29,6 +30,8 @@ class Flop:
     clock: str                      # clocked_on, rising edge
     data: str                       # next_state, a plain pin
     modes: list                     # other inputs, held at each level as conditions
+    conditions: list = field(default_factory=list)     # (when text, state of the mode pins)
+    lead: float = LEAD_S            # preamble pulse, and wait after a held clock edge, in s
 
 
 @dataclass
@@ -75,7 +78,7 @@ def make_cell(name, entry):
     for key in ("inputs", "outputs", "max_load_pf"):
         if key not in entry:
             raise DescriptionError(f"{name}: no '{key}'")
-    unknown = set(entry) - {"inputs", "outputs", "max_load_pf", "ff"}
+    unknown = set(entry) - {"inputs", "outputs", "max_load_pf", "ff", "conditions", "lead_ns"}
     if unknown:
         raise DescriptionError(f"{name}: unknown keys {', '.join(sorted(unknown))}")
     inputs = list(entry["inputs"])
@@ -91,7 +94,16 @@ def make_cell(name, entry):
     cell = Cell(name, inputs, outputs, float(load))
     if "ff" in entry:
         cell.flop = make_flop(name, inputs, outputs, entry["ff"])
+        cell.flop.conditions = make_conditions(name, cell.flop.modes, entry.get("conditions"))
+        if "lead_ns" in entry:
+            lead = entry["lead_ns"]
+            if isinstance(lead, bool) or not isinstance(lead, (int, float)) or not 0.1 <= lead <= 5:
+                raise DescriptionError(f"{name}: lead_ns = {lead!r} is not a lead from 0.1 to 5 ns")
+            cell.flop.lead = lead * 1e-9
         return cell
+    for key in ("conditions", "lead_ns"):
+        if key in entry:
+            raise DescriptionError(f"{name}: '{key}' belongs to a flip-flop")
     for output, text in outputs.items():
         try:
             tree = boolean.parse(text)
@@ -117,6 +129,49 @@ def make_flop(name, inputs, outputs, ff):
         if text.strip() != "IQ":
             raise DescriptionError(f"{name}: {output} = '{text}'; a flip-flop output must be IQ")
     return Flop(clock, data, [pin for pin in inputs if pin not in (clock, data)])
+
+
+def make_conditions(name, modes, texts):
+    """Each condition with the one state of the mode pins that it selects.
+
+    Every state must be selected by exactly one condition, and every
+    condition must fix every mode pin, because each is simulated as one state.
+    """
+    if not modes:
+        if texts is not None:
+            raise DescriptionError(f"{name}: conditions given, but the flip-flop has no mode pins")
+        return []
+    if texts is None:
+        raise DescriptionError(f"{name}: mode pins {', '.join(modes)} need a 'conditions' list")
+    if not isinstance(texts, list) or not texts or not all(isinstance(text, str) for text in texts):
+        raise DescriptionError(f"{name}: conditions must be a list of Liberty conditions")
+    states = [dict(zip(modes, levels)) for levels in itertools.product((0, 1), repeat=len(modes))]
+    chosen = {}
+    found = []
+    for text in texts:
+        try:
+            tree = boolean.parse(text)
+        except boolean.FunctionError as error:
+            raise DescriptionError(f"{name}: condition '{text}': {error}") from None
+        stray = boolean.pins(tree) - set(modes)
+        if stray:
+            raise DescriptionError(f"{name}: condition '{text}' uses {', '.join(sorted(stray))}, "
+                                   f"which are not mode pins")
+        selected = [k for k, state in enumerate(states) if boolean.evaluate(tree, state)]
+        if not selected:
+            raise DescriptionError(f"{name}: condition '{text}' is never true")
+        if len(selected) > 1:
+            raise DescriptionError(f"{name}: condition '{text}' leaves mode pins open "
+                                   f"({len(selected)} states); each must fix every mode pin")
+        k = selected[0]
+        if k in chosen:
+            raise DescriptionError(f"{name}: conditions '{chosen[k]}' and '{text}' select the same state")
+        chosen[k] = text
+        found.append((text, states[k]))
+    missing = [boolean.condition(state) for k, state in enumerate(states) if k not in chosen]
+    if missing:
+        raise DescriptionError(f"{name}: no condition covers {', '.join(missing)}")
+    return found
 
 
 def load(path=DESCRIPTIONS):

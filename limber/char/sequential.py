@@ -17,12 +17,15 @@ CONSTRAINT_LOAD = 2                 # load index of the constraint, pulse and po
 PUSH_OUT = 0.10                     # clock-to-Q growth that marks a constraint
 SEARCH_STEPS = 10
 
+# MODE PIN CONSTRAINTS
+MODE_SCAN = [k * 20e-12 for k in range(-15, 16)]   # mode pin edge from the CLK 50% point
+MODE_CLOCK_SLEW = 1                 # index into engine.SLEW_INDEX_NS, so the reference is a table entry
+MODE_PIN_SLEW_NS = 0.04
+MODE_STEPS = 5                      # a 20 ps scan step down to 0.6 ps
+
 # TRIAL TIMING
 FAST_SLEW_NS = 0.01                 # edges of the preamble
-PREAMBLE_RISE = 0.1e-9              # a clock pulse that loads the starting state
-PREAMBLE_FALL = 0.5e-9
-READY = 0.7e-9                      # inputs are free to move after this
-LEAD = 0.4e-9                       # settling time after the preamble
+PREAMBLE_RISE = 0.1e-9              # a clock pulse that loads the starting state, flop.lead wide
 PASS_LEAD = 0.8e-9                  # passing end of a search; the kit's low pulse at ss needs over 0.5 ns
 LATE = 0.1e-9                       # margin on the failing side
 GAP = 0.5e-9                        # between the two edges of a power trial
@@ -86,13 +89,18 @@ def fast_ramp():
     return engine.ramp_seconds(FAST_SLEW_NS)
 
 
+def ready(flop):
+    """When the preamble is over and the inputs are free to move: half a lead after its pulse."""
+    return PREAMBLE_RISE + 1.5 * flop.lead
+
+
 def preamble(flop, start_q, mode_levels):
     """Inputs that load Q with start_q by one fast clock pulse, with modes held."""
     fast = fast_ramp()
     inputs = {pin: Wave(level) for pin, level in mode_levels.items()}
     inputs[flop.data] = Wave(start_q)
     clock = Wave(0)
-    clock.ramp(PREAMBLE_RISE, fast, 1).ramp(PREAMBLE_FALL, fast, 0)
+    clock.ramp(PREAMBLE_RISE, fast, 1).ramp(PREAMBLE_RISE + flop.lead, fast, 0)
     inputs[flop.clock] = clock
     return inputs
 
@@ -119,27 +127,30 @@ def clock_to_q_trial(flop, modes, clock_slew, load_pf, out_edge):
     fast = fast_ramp()
     ramp = engine.ramp_seconds(clock_slew)
     inputs = preamble(flop, 1 - new, modes)
-    inputs[flop.data].ramp(READY, fast, new)
-    middle = READY + fast + PASS_LEAD + engine.SETTLE_S_PER_PF * load_pf + ramp / 2
+    inputs[flop.data].ramp(ready(flop), fast, new)
+    middle = ready(flop) + fast + PASS_LEAD + engine.SETTLE_S_PER_PF * load_pf + ramp / 2
     inputs[flop.clock].edge(middle, ramp, 1)
     return Trial("clock_to_q", inputs, load_pf, middle + ramp / 2 + settle_time(load_pf),
                  {"clock_after": middle - ramp / 2, "window": middle - ramp / 2 - LATE, "expect": new,
                   "out_edge": out_edge, "after": {flop.clock: 1, flop.data: new, "IQ": new}})
 
 
-def bracket(kind, clock_slew, data_slew):
-    """Failing and passing ends of a search in seconds: the offset for setup and hold, the width for pulses."""
+def bracket(kind, clock_slew, data_slew, late=0.0):
+    """Failing and passing ends of a search in seconds: the offset for setup and hold, the width for pulses.
+
+    late moves the failing end further, for a mode whose latches close after the fastest mode's.
+    """
     clock_ramp = engine.ramp_seconds(clock_slew)
     data_ramp = engine.ramp_seconds(data_slew) if data_slew is not None else 0.0
     half = (clock_ramp + data_ramp) / 2
     if kind in ("setup", "hold"):
-        return -(half + LATE), half + PASS_LEAD
+        return -(half + LATE + late), half + PASS_LEAD
     if kind in ("pulse_high", "pulse_low"):
         return -clock_ramp / 2, clock_ramp + PASS_LEAD
     raise CharError(f"unknown search kind '{kind}'")
 
 
-def constraint_trial(flop, modes, kind, clock_slew, data_slew, data_edge, offset, load_pf):
+def constraint_trial(flop, modes, kind, clock_slew, data_slew, data_edge, offset, load_pf, late=0.0):
     """One point of a setup or hold search.
 
     Setup: data moves to its new level offset before the clock's 50% point,
@@ -149,20 +160,20 @@ def constraint_trial(flop, modes, kind, clock_slew, data_slew, data_edge, offset
     fast = fast_ramp()
     clock_ramp = engine.ramp_seconds(clock_slew)
     data_ramp = engine.ramp_seconds(data_slew)
-    lo, hi = bracket(kind, clock_slew, data_slew)
+    lo, hi = bracket(kind, clock_slew, data_slew, late)
     new = 1 if data_edge == "rise" else 0
     if kind == "setup":
         expect = new
         inputs = preamble(flop, 1 - new, modes)
-        middle = READY + data_ramp + hi + clock_ramp
+        middle = ready(flop) + data_ramp + hi + clock_ramp
         inputs[flop.data].edge(middle - offset, data_ramp, new)
     elif kind == "hold":
         # Data takes the captured level a passing end's lead before the clock,
         # so that a slow cell's setup does not push the reference out.
         expect = 1 - new
         inputs = preamble(flop, new, modes)
-        inputs[flop.data].ramp(READY, fast, expect)
-        middle = READY + fast + max(data_ramp / 2 - lo, PASS_LEAD + clock_ramp / 2)
+        inputs[flop.data].ramp(ready(flop), fast, expect)
+        middle = ready(flop) + fast + max(data_ramp / 2 - lo, PASS_LEAD + clock_ramp / 2)
         inputs[flop.data].edge(middle + offset, data_ramp, new)
     else:
         raise CharError(f"'{kind}' is not setup or hold")
@@ -184,14 +195,14 @@ def pulse_trial(flop, modes, kind, clock_slew, new, width, load_pf):
     inputs = preamble(flop, 1 - new, modes)
     clock = inputs[flop.clock]
     if kind == "pulse_high":
-        inputs[flop.data].ramp(READY, fast, new)
-        after = READY + fast + PASS_LEAD
+        inputs[flop.data].ramp(ready(flop), fast, new)
+        after = ready(flop) + fast + PASS_LEAD
         capture = after + ramp / 2
         clock.pulse(capture, width, ramp, 1)
     elif kind == "pulse_low":
-        clock.ramp(READY, fast, 1)
-        inputs[flop.data].ramp(READY + fast + LEAD, fast, new)
-        after = READY + 2 * fast + LEAD + PASS_LEAD + ramp / 2
+        clock.ramp(ready(flop), fast, 1)
+        inputs[flop.data].ramp(ready(flop) + fast + flop.lead, fast, new)
+        after = ready(flop) + 2 * fast + flop.lead + PASS_LEAD + ramp / 2
         clock.pulse(after, width, ramp, 0)
         capture = after + width
     else:
@@ -207,7 +218,7 @@ def clock_power_trial(flop, modes, clock_slew, level, load_pf):
     fast = fast_ramp()
     ramp = engine.ramp_seconds(clock_slew)
     inputs = preamble(flop, level, modes)
-    rise = READY + fast + LEAD
+    rise = ready(flop) + fast + flop.lead
     fall = rise + ramp + GAP
     inputs[flop.clock].ramp(rise, ramp, 1).ramp(fall, ramp, 0)
     stop = fall + ramp + GAP
@@ -222,14 +233,55 @@ def data_power_trial(flop, modes, data_slew, clock_level, load_pf):
     ramp = engine.ramp_seconds(data_slew)
     inputs = preamble(flop, 0, modes)
     if clock_level:
-        inputs[flop.clock].ramp(READY, fast, 1)
-    rise = READY + fast + LEAD
+        inputs[flop.clock].ramp(ready(flop), fast, 1)
+    rise = ready(flop) + fast + flop.lead
     fall = rise + ramp + GAP
     inputs[flop.data].ramp(rise, ramp, 1).ramp(fall, ramp, 0)
     stop = fall + ramp + GAP
     return Trial("data_power", inputs, load_pf, stop,
                  {"windows": {"rise": (rise - LATE, fall - LATE), "fall": (fall - LATE, stop)},
                   "clock": clock_level, "slew_ns": data_slew, "pin": flop.data})
+
+
+def mode_power_trial(flop, pin, pin_slew, clock_level, load_pf):
+    """A mode pin up and down with the clock held and D and Q at 0: the pin's own energy and capacitance."""
+    fast = fast_ramp()
+    ramp = engine.ramp_seconds(pin_slew)
+    inputs = preamble(flop, 0, {pin: 0})
+    if clock_level:
+        inputs[flop.clock].ramp(ready(flop), fast, 1)
+    rise = ready(flop) + fast + flop.lead
+    fall = rise + ramp + GAP
+    inputs[pin].ramp(rise, ramp, 1).ramp(fall, ramp, 0)
+    stop = fall + ramp + GAP
+    return Trial("mode_power", inputs, load_pf, stop,
+                 {"windows": {"rise": (rise - LATE, fall - LATE), "fall": (fall - LATE, stop)},
+                  "clock": clock_level, "slew_ns": pin_slew, "pin": pin})
+
+
+def mode_trial(flop, pin, pin_edge, clock_slew, pin_slew, out_edge, offset, load_pf):
+    """One point of a mode pin's scan: the pin moves offset after the CLK 50% point, and Q must take D and keep it.
+
+    D is settled as in a clock-to-Q trial and held, so that a pin edge long
+    before the clock repeats the clock-to-Q trial of the new mode. The clock
+    stays high.
+    """
+    new = 1 if out_edge == "rise" else 0
+    start = 0 if pin_edge == "rise" else 1
+    fast = fast_ramp()
+    clock_ramp = engine.ramp_seconds(clock_slew)
+    pin_ramp = engine.ramp_seconds(pin_slew)
+    inputs = preamble(flop, 1 - new, {pin: start})
+    inputs[flop.data].ramp(ready(flop), fast, new)
+    middle = ready(flop) + fast + PASS_LEAD + engine.SETTLE_S_PER_PF * load_pf + clock_ramp / 2
+    if middle + offset - pin_ramp / 2 < ready(flop) + fast:
+        raise CharError(f"a {pin} edge {offset * 1e12:.0f} ps from the clock falls inside the preamble")
+    inputs[flop.clock].edge(middle, clock_ramp, 1)
+    inputs[pin].edge(middle + offset, pin_ramp, 1 - start)
+    last = max(middle + clock_ramp / 2, middle + offset + pin_ramp / 2)
+    return Trial("mode", inputs, load_pf, last + settle_time(load_pf),
+                 {"clock_after": middle - clock_ramp / 2, "expect": new, "out_edge": out_edge,
+                  "offset": offset, "pin": pin, "pin_edge": pin_edge})
 
 
 def leakage_trial(flop, modes, clock_level, data_level, state):
@@ -240,8 +292,8 @@ def leakage_trial(flop, modes, clock_level, data_level, state):
     fast = fast_ramp()
     inputs = preamble(flop, state, modes)
     if clock_level:
-        inputs[flop.clock].ramp(READY, fast, 1)
-    inputs[flop.data].ramp(READY + fast + LEAD, fast, data_level)
+        inputs[flop.clock].ramp(ready(flop), fast, 1)
+    inputs[flop.data].ramp(ready(flop) + fast + flop.lead, fast, data_level)
     return Trial("leakage", inputs, 0.0, LEAKAGE_STOP,
                  {"state": {**modes, flop.clock: clock_level, flop.data: data_level, "IQ": state}},
                  max_step=LEAKAGE_STEP, gmin=engine.LEAKAGE_GMIN)
@@ -291,6 +343,25 @@ def passes(result, reference, push_out=PUSH_OUT):
     return result["delay"] <= (1 + push_out) * reference["delay"]
 
 
+def stays(data, output, result, vdd, thresholds=engine.THRESHOLDS):
+    """True when Q, once through 50% on the way to its new level, never crosses back."""
+    values = data[f"v({output.lower()})"]
+    back = "fall" if values[-1] > vdd / 2 else "rise"
+    try:
+        waves.crossing(data.time, values, thresholds["output"] * vdd, back, after=result["out_time"])
+    except waves.WaveError:
+        return True
+    return False
+
+
+def mode_passes(data, flop, output, trial, vdd, reference):
+    """A mode pin trial passes when Q ends right without a second swing, within the push-out."""
+    result = clock_to_q(data, flop, output, trial, vdd)
+    if result is not None and not stays(data, output, result, vdd):
+        return False, result
+    return passes(result, reference), result
+
+
 class Search:
     """Fixed-step bisection between a failing and a passing end; the answer is the passing bound."""
 
@@ -338,15 +409,121 @@ class Search:
         return self.pass_end
 
 
-def worst_edge(values):
-    """The edge with the largest value, and that value; ties go to the first edge named."""
+def largest(values, what="edge"):
+    """The name with the largest value, and that value; ties go to the first named."""
     if not values:
-        raise CharError("no edges to choose from")
-    for edge, value in values.items():
-        if not isinstance(value, (int, float)):
-            raise CharError(f"edge {edge} has no number ({value!r})")
-    edge = max(values, key=lambda name: values[name])
-    return edge, values[edge]
+        raise CharError(f"no {what} to choose from")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CharError(f"{what} {name} has no number ({value!r})")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+def worst_edge(values):
+    return largest(values, "edge")
+
+
+def slower_mode(delays):
+    """The mode of the larger clock-to-Q, and that delay: the reference of a mode pin's scan."""
+    if len(delays) < 2:
+        raise CharError(f"a mode pin's reference needs the clock-to-Q of two modes, not {len(delays)}")
+    return largest(delays, "mode")
+
+
+def late_modes(delays):
+    """How much later each mode's clock-to-Q is than the fastest mode's, from {mode: delay}."""
+    if not delays:
+        raise CharError("no clock-to-Q to compare modes by")
+    for name, value in delays.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CharError(f"mode {name} has no clock-to-Q ({value!r})")
+    fastest = min(delays.values())
+    return {name: value - fastest for name, value in delays.items()}
+
+
+def failing_runs(points):
+    """Runs of failing offsets in a scan, each with the passing offsets either side.
+
+    points holds (offset, passed) pairs. Both ends of the scan must pass, or
+    the window is wider than the scan.
+    """
+    if len(points) < 3:
+        raise SearchError(f"a scan needs three offsets, not {len(points)}")
+    for point in points:
+        if len(point) != 2 or not isinstance(point[1], bool) or isinstance(point[0], bool) \
+                or not isinstance(point[0], (int, float)):
+            raise SearchError(f"garbled scan point {point!r}")
+    ordered = sorted(points)
+    if any(a[0] == b[0] for a, b in zip(ordered, ordered[1:])):
+        raise SearchError("a scan offset repeats")
+    for end in (ordered[0], ordered[-1]):
+        if not end[1]:
+            raise SearchError(f"the scan fails at its end ({end[0] * 1e12:.0f} ps), so the window is "
+                              "wider than the scan")
+    runs = []
+    k = 0
+    while k < len(ordered):
+        if ordered[k][1]:
+            k += 1
+            continue
+        first = k
+        while not ordered[k][1]:
+            k += 1
+        runs.append({"pass_before": ordered[first - 1][0], "first_fail": ordered[first][0],
+                     "last_fail": ordered[k - 1][0], "pass_after": ordered[k][0]})
+    return runs
+
+
+def window_searches(name, runs, steps=MODE_STEPS):
+    """Two bisections a failing run: towards the passing offset before it and the one after it.
+
+    The scan has simulated both ends of each, so their bracket is checked from it.
+    """
+    searches = []
+    for run in runs:
+        for side, fail_end, pass_end in (("before", run["first_fail"], run["pass_before"]),
+                                         ("after", run["last_fail"], run["pass_after"])):
+            search = Search(f"{name}, {side} the window from {run['first_fail'] * 1e12:.0f} ps",
+                            fail_end, pass_end, steps)
+            search.check_bracket(False, True)
+            search.side = side
+            searches.append(search)
+    return searches
+
+
+def window_constraint(searches):
+    """Setup and hold from finished window bisections, both in s; None where no window was found.
+
+    Setup is the time before the clock by which the pin must have moved, taken
+    from the earliest window, and hold is the time after the clock for which
+    it must stay, from the latest. Windows in between are covered by the two.
+    """
+    if not searches:
+        return None
+    before = [search.value for search in searches if search.side == "before"]
+    after = [search.value for search in searches if search.side == "after"]
+    if not before or len(before) != len(after):
+        raise SearchError("window bisections do not pair up")
+    return {"setup": -min(before), "hold": max(after)}
+
+
+def mode_constraint(by_out_edge):
+    """Setup and hold of one pin edge over both Q edges: the larger of each, with the Q edge it came from.
+
+    A Q edge with no window gives nothing, and with no window on either the pin edge has no constraint.
+    """
+    if set(by_out_edge) != {"rise", "fall"}:
+        raise CharError(f"a mode pin constraint needs both Q edges, not {sorted(by_out_edge)}")
+    found = {edge: value for edge, value in by_out_edge.items() if value is not None}
+    if not found:
+        return None
+    result = {}
+    for kind in ("setup", "hold"):
+        edge, value = largest({edge: value[kind] for edge, value in found.items()}, f"{kind} of Q edge")
+        result[kind] = value
+        result[f"{kind}_q_edge"] = edge
+    return result
 
 
 def clip(data, window):
@@ -405,8 +582,31 @@ def run_round(cell, corner, netlist, ports, trials, folder, name, combined=None)
 
 # CHARACTERISATION
 def mode_states(flop):
-    for levels in itertools.product((0, 1), repeat=len(flop.modes)):
-        yield dict(zip(flop.modes, levels))
+    """(when, levels of the mode pins) for each condition of the description, or one unconditional state."""
+    if not flop.modes:
+        return [("", {})]
+    if not flop.conditions:
+        raise CharError(f"mode pins {', '.join(flop.modes)} have no conditions")
+    return list(flop.conditions)
+
+
+def mode_pin_plan(flop, loads):
+    """The scan trials of each edge of the mode pin for both Q edges, and their settings."""
+    if len(flop.modes) != 1:
+        raise CharError(f"constraints of {len(flop.modes)} mode pins are not characterised; one is")
+    pin = flop.modes[0]
+    clock_slew = engine.SLEW_INDEX_NS[MODE_CLOCK_SLEW]
+    load_pf = loads[CONSTRAINT_LOAD]
+    trials = []
+    for pin_edge in ("rise", "fall"):
+        for out_edge in ("rise", "fall"):
+            for offset in MODE_SCAN:
+                trials.append(mode_trial(flop, pin, pin_edge, clock_slew, MODE_PIN_SLEW_NS, out_edge, offset,
+                                         load_pf))
+    settings = {"pin": pin, "related_pin": flop.clock, "clock_slew_ns": clock_slew,
+                "pin_slew_ns": MODE_PIN_SLEW_NS, "load_pf": load_pf, "push_out": PUSH_OUT, "steps": MODE_STEPS,
+                "offsets_ns": [offset * 1e9 for offset in MODE_SCAN]}
+    return trials, settings
 
 
 def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, combined=None):
@@ -416,6 +616,7 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
     if len(cell.outputs) != 1:
         raise CharError(f"{cell.name}: one output is supported, not {len(cell.outputs)}")
     output = next(iter(cell.outputs))
+    conditions = mode_states(flop)
     started, python_cpu = time.monotonic(), time.thread_time()
     netlist = Path(extracted) / f"{cell.name}.spice"
     ports = engine.netlist_ports(netlist, cell.name)
@@ -441,10 +642,24 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
         rounds += 1
         return data, sources
 
-    # FIRST ROUND: TABLES, POWER, LEAKAGE AND SEARCH ENDS
+    def constraint_search(kind, when, modes, data_edge, i, j, late=0.0):
+        clock_slew, data_slew = CONSTRAINT_SLEWS_NS[i], CONSTRAINT_SLEWS_NS[j]
+        fail_end, pass_end = bracket(kind, clock_slew, data_slew, late)
+        search = Search(f"{kind} {data_edge} D at {when or 'any mode'}, CLK {clock_slew} ns, D {data_slew} ns",
+                        fail_end, pass_end)
+        search.info = {"kind": kind, "modes": modes, "when": when, "edge": data_edge, "i": i, "j": j}
+        search.make = (lambda offset: constraint_trial(flop, modes, kind, clock_slew, data_slew, data_edge, offset,
+                                                       load, late))
+        return search
+
+    # FIRST ROUND: TABLES, POWER, LEAKAGE, SEARCH ENDS AND MODE PIN SCANS
+    # A flip-flop with mode pins has its setup ends simulated in the next
+    # round, once the tables show how much later each mode's latches close.
     first = []
     searches = []
-    for modes in mode_states(flop):
+    later = []
+    for when, modes in conditions:
+        label = when or "any mode"
         for out_edge in ("rise", "fall"):
             for i, slew in enumerate(engine.SLEW_INDEX_NS):
                 for j, load_pf in enumerate(loads):
@@ -467,19 +682,16 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
             for data_edge in ("rise", "fall"):
                 for i, clock_slew in enumerate(CONSTRAINT_SLEWS_NS):
                     for j, data_slew in enumerate(CONSTRAINT_SLEWS_NS):
-                        fail_end, pass_end = bracket(kind, clock_slew, data_slew)
-                        search = Search(f"{kind} {data_edge} D at {boolean.condition(modes) or 'any mode'}, "
-                                        f"CLK {clock_slew} ns, D {data_slew} ns", fail_end, pass_end)
-                        search.info = {"kind": kind, "modes": modes, "edge": data_edge, "i": i, "j": j}
-                        search.make = (lambda offset, k=kind, m=modes, c=clock_slew, d=data_slew, e=data_edge:
-                                       constraint_trial(flop, m, k, c, d, e, offset, load))
-                        searches.append(search)
+                        search = constraint_search(kind, when, modes, data_edge, i, j)
+                        if kind == "setup" and flop.modes:
+                            later.append(search)
+                        else:
+                            searches.append(search)
         pulse_slew = CONSTRAINT_SLEWS_NS[PULSE_SLEW]
         for kind in ("pulse_high", "pulse_low"):
             for new in (1, 0):
                 fail_end, pass_end = bracket(kind, pulse_slew, None)
-                search = Search(f"{kind} to Q = {new} at {boolean.condition(modes) or 'any mode'}",
-                                fail_end, pass_end)
+                search = Search(f"{kind} to Q = {new} at {label}", fail_end, pass_end)
                 search.info = {"kind": kind, "modes": modes, "edge": "rise" if new else "fall"}
                 search.make = (lambda width, k=kind, m=modes, n=new:
                                pulse_trial(flop, m, k, pulse_slew, n, width, load))
@@ -489,7 +701,17 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
             trial = search.make(end)
             trial.info["search"] = search
             first.append(trial)
-    data, sources = run(first, "round_0")
+    scan, mode_settings = [], None
+    if flop.modes:
+        scan, mode_settings = mode_pin_plan(flop, loads)
+        for slew in engine.SLEW_INDEX_NS:
+            for level in (0, 1):
+                trial = mode_power_trial(flop, mode_settings["pin"], slew, level, load)
+                trial.info["modes"] = {}
+                first.append(trial)
+    data, sources = run(first + scan, "round_0")
+    scan_data = data[len(first):]
+    data = data[:len(first)]
 
     # LEAKAGE FIRST, SO THAT ENERGIES CAN DROP IT
     leakage = {}
@@ -504,11 +726,15 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
         leakage[tuple(sorted(trial.info["state"].items()))] = engine.leakage_power(currents, levels)
 
     def leak(state):
-        return leakage[tuple(sorted(state.items()))]
+        key = tuple(sorted(state.items()))
+        if key not in leakage:
+            raise CharError(f"{cell.name}: no leakage trial for {boolean.condition(state)}")
+        return leakage[key]
 
     # TABLES AND POWER
     shape = (len(engine.SLEW_INDEX_NS), len(loads))
     per_mode = {}
+    mode_pin_energy = {}
     ends = {}
     for trial, wave in zip(first, data):
         if trial.kind == "leakage":
@@ -519,7 +745,10 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
                 clock_to_q(wave, flop, output, trial, vdd)
             continue
         modes = trial.info["modes"]
-        entry = per_mode.setdefault(tuple(sorted(modes.items())), {"modes": modes})
+        if trial.kind == "mode_power":
+            entry = mode_pin_energy
+        else:
+            entry = per_mode.setdefault(tuple(sorted(modes.items())), {"modes": modes})
         if trial.kind == "clock_to_q":
             result = clock_to_q(wave, flop, output, trial, vdd)
             if result is None:
@@ -531,16 +760,20 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
             for name, value in ((f"cell_{edge}", result["delay"] * 1e9), (f"{edge}_transition", result["slew"] * 1e9),
                                 (f"{edge}_energy_pj", energy * 1e12)):
                 entry.setdefault(name, engine.grid(*shape))[trial.info["i"]][trial.info["j"]] = value
-        elif trial.kind in ("clock_power", "data_power"):
+        elif trial.kind in ("clock_power", "data_power", "mode_power"):
             pin = trial.info["pin"]
             if trial.kind == "clock_power":
                 key = "clock"
                 held = {flop.data: trial.info["level"], "IQ": trial.info["level"]}
                 states = {"rise": {**held, flop.clock: 1}, "fall": {**held, flop.clock: 0}}
-            else:
+            elif trial.kind == "data_power":
                 key = f"data_clock_{trial.info['clock']}"
                 held = {flop.clock: trial.info["clock"], "IQ": 0}
                 states = {"rise": {**held, flop.data: 1}, "fall": {**held, flop.data: 0}}
+            else:
+                key = f"clock_{trial.info['clock']}"
+                held = {flop.clock: trial.info["clock"], flop.data: 0, "IQ": 0}
+                states = {"rise": {**held, pin: 1}, "fall": {**held, pin: 0}}
             if final_level(wave, output, vdd) != (trial.info.get("level", 0)):
                 raise CharError(f"{cell.name}: Q moved in a {trial.kind} trial")
             slot = entry.setdefault(key, {"rise": {}, "fall": {}, "cap": {}})
@@ -551,7 +784,7 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
                     charge = waves.integral(wave.time, wave[f"i(v{pin.lower()})"], *clip(wave, window))
                     slot["cap"].setdefault(edge, []).append(abs(charge) / vdd * 1e12)
 
-    for search in searches:
+    def settle(search):
         found = ends.get(id(search), {})
         if set(found) != {search.fail_end, search.pass_end}:
             raise CharError(f"{search.name}: the ends were not both simulated")
@@ -561,20 +794,97 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
                               f"({search.pass_end * 1e12:.1f} ps), so there is no reference clock-to-Q")
         search.reference = reference
         search.check_bracket(passes(found[search.fail_end], reference), passes(reference, reference))
+        search.judge = (lambda wave, trial: passes(clock_to_q(wave, flop, output, trial, vdd), search.reference))
+
+    for search in searches:
+        settle(search)
+
+    # LATE SETUP ENDS
+    # The failing end of a mode's setup search moves out by how much later its
+    # clock-to-Q is than the fastest mode's, at the same clock slew.
+    late_setups = []
+    for placeholder in later:
+        info = placeholder.info
+        column = engine.SLEW_INDEX_NS.index(CONSTRAINT_SLEWS_NS[info["i"]])
+        lateness = 0.0
+        for out_edge in ("rise", "fall"):
+            delays = {when: per_mode[tuple(sorted(modes.items()))][f"cell_{out_edge}"][column][CONSTRAINT_LOAD] * 1e-9
+                      for when, modes in conditions}
+            lateness = max(lateness, late_modes(delays)[info["when"]])
+        search = constraint_search("setup", info["when"], info["modes"], info["edge"], info["i"], info["j"], lateness)
+        search.info["late_ns"] = lateness * 1e9
+        late_setups.append(search)
+
+    # MODE PIN SCANS
+    # The reference is the slower mode's clock-to-Q from the tables, so that a
+    # pin edge far from the clock passes in either mode.
+    window_search_list = []
+    mode_pin = None
+    if mode_settings:
+        pin = mode_settings["pin"]
+        references = {}
+        for out_edge in ("rise", "fall"):
+            delays = {}
+            for when, modes in conditions:
+                table = per_mode[tuple(sorted(modes.items()))].get(f"cell_{out_edge}")
+                if table is None or table[MODE_CLOCK_SLEW][CONSTRAINT_LOAD] is None:
+                    raise CharError(f"{cell.name}: no clock-to-Q at {when} for the {pin} scan")
+                delays[when] = table[MODE_CLOCK_SLEW][CONSTRAINT_LOAD] * 1e-9
+            references[out_edge] = slower_mode(delays)
+        mode_pin = {**mode_settings, "reference": {edge: {"mode": when, "clock_to_q_ns": delay * 1e9}
+                                                   for edge, (when, delay) in references.items()}}
+        scans, outcomes = {}, {}
+        for trial, wave in zip(scan, scan_data):
+            passed, result = mode_passes(wave, flop, output, trial, vdd,
+                                         {"delay": references[trial.info["out_edge"]][1]})
+            key = (trial.info["pin_edge"], trial.info["out_edge"])
+            outcomes.setdefault(key, []).append((trial.info["offset"], passed))
+            scans.setdefault(key, []).append({"offset_ns": trial.info["offset"] * 1e9, "passed": passed,
+                                              "clock_to_q_ns": None if result is None else result["delay"] * 1e9})
+        mode_pin["scan"] = {}
+        for (pin_edge, out_edge), points in scans.items():
+            runs = failing_runs(outcomes[(pin_edge, out_edge)])
+            found = window_searches(f"{pin} {pin_edge} for Q {out_edge}", runs)
+            for search in found:
+                search.info = {"pin_edge": pin_edge, "out_edge": out_edge}
+                search.make = (lambda offset, p=pin_edge, e=out_edge: mode_trial(
+                    flop, pin, p, mode_settings["clock_slew_ns"], MODE_PIN_SLEW_NS, e, offset,
+                    mode_settings["load_pf"]))
+                search.judge = (lambda wave, trial, e=out_edge: mode_passes(
+                    wave, flop, output, trial, vdd, {"delay": references[e][1]})[0])
+            window_search_list += found
+            mode_pin["scan"].setdefault(pin_edge, {})[out_edge] = points
 
     # BISECTION ROUNDS
-    for step in range(SEARCH_STEPS):
+    # A search whose ends are not simulated yet runs them in this round and
+    # starts bisecting in the next.
+    everything = searches + late_setups + window_search_list
+    step = 0
+    while not all(search.done for search in everything):
+        step += 1
         trials = []
-        for search in searches:
-            trial = search.make(search.midpoint())
-            trial.info["search"] = search
-            trials.append(trial)
-        data, _ = run(trials, f"round_{step + 1}")
+        for search in everything:
+            if search.done:
+                continue
+            for offset in ((search.fail_end, search.pass_end) if not search.bracketed else (search.midpoint(),)):
+                trial = search.make(offset)
+                trial.info["search"] = search
+                trials.append(trial)
+        data, _ = run(trials, f"round_{step}")
+        opened = []
         for trial, wave in zip(trials, data):
             search = trial.info["search"]
-            search.update(passes(clock_to_q(wave, flop, output, trial, vdd), search.reference))
+            if search.bracketed:
+                search.update(search.judge(wave, trial))
+            else:
+                ends.setdefault(id(search), {})[trial.info["offset"]] = clock_to_q(wave, flop, output, trial, vdd)
+                if search not in opened:
+                    opened.append(search)
+        for search in opened:
+            settle(search)
 
     # RESULTS
+    whens = {tuple(sorted(modes.items())): when for when, modes in conditions}
     modes_out = []
     for key, entry in per_mode.items():
         modes = entry["modes"]
@@ -586,7 +896,7 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
             tables[name] = table
         constraints = {"setup": {}, "hold": {}}
         pulse = {"pulse_high": {}, "pulse_low": {}}
-        for search in (s for s in searches if s.info["modes"] == modes):
+        for search in (s for s in searches + late_setups if s.info["modes"] == modes):
             info = search.info
             if info["kind"] in constraints:
                 table = constraints[info["kind"]].setdefault(info["edge"], engine.grid(2, 2))
@@ -599,18 +909,50 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
                             for edge in ("rise", "fall")}
             energy[name]["capacitance_pf"] = {edge: max(values) for edge, values in slot["cap"].items()}
         modes_out.append({
-            "when": boolean.condition(modes) if modes else "",
+            "when": whens[key],
             "clock_to_q": tables,
             "setup": constraints["setup"], "hold": constraints["hold"],
             "pulse_width": {kind: worst_edge(values)[1] for kind, values in pulse.items()},
             "pulse_width_by_q_edge": pulse,
             "energy": energy,
         })
+        lateness = {str(CONSTRAINT_SLEWS_NS[search.info["i"]]): search.info["late_ns"]
+                    for search in late_setups if search.info["modes"] == modes}
+        if lateness:
+            modes_out[-1]["setup_failing_end_late_ns"] = lateness
 
     clock_caps = [m["energy"]["clock"]["capacitance_pf"] for m in modes_out]
     data_caps = [m["energy"][f"data_clock_{level}"]["capacitance_pf"] for m in modes_out for level in (0, 1)]
     pins = {flop.clock: {f"{edge}_capacitance_pf": max(c[edge] for c in clock_caps) for edge in ("rise", "fall")},
             flop.data: {f"{edge}_capacitance_pf": max(c[edge] for c in data_caps) for edge in ("rise", "fall")}}
+    if mode_pin:
+        pin = mode_pin["pin"]
+        mode_pin["energy"] = {}
+        for name, slot in mode_pin_energy.items():
+            mode_pin["energy"][name] = {edge: [sum(slot[edge][slew]) / len(slot[edge][slew])
+                                               for slew in engine.SLEW_INDEX_NS] for edge in ("rise", "fall")}
+            mode_pin["energy"][name]["capacitance_pf"] = {edge: max(values) for edge, values in slot["cap"].items()}
+        if set(mode_pin["energy"]) != {"clock_0", "clock_1"}:
+            raise CharError(f"{cell.name}: {pin} energy trials missing")
+        pins[pin] = {f"{edge}_capacitance_pf": max(mode_pin["energy"][name]["capacitance_pf"][edge]
+                                                   for name in mode_pin["energy"]) for edge in ("rise", "fall")}
+        mode_pin["edges"] = {}
+        for pin_edge in ("rise", "fall"):
+            by_out_edge = {}
+            windows = {}
+            for out_edge in ("rise", "fall"):
+                found = [s for s in window_search_list if s.info == {"pin_edge": pin_edge, "out_edge": out_edge}]
+                bounds = window_constraint(found)
+                by_out_edge[out_edge] = bounds
+                windows[out_edge] = [{"side": search.side, "fail_ns": search.fail_end * 1e9,
+                                      "pass_ns": search.value * 1e9} for search in found]
+            combined_edges = mode_constraint(by_out_edge)
+            mode_pin["edges"][pin_edge] = {
+                "windows": windows,
+                "setup_ns": None if combined_edges is None else combined_edges["setup"] * 1e9,
+                "hold_ns": None if combined_edges is None else combined_edges["hold"] * 1e9,
+                "q_edge": None if combined_edges is None else {kind: combined_edges[f"{kind}_q_edge"]
+                                                                for kind in ("setup", "hold")}}
     leakage_out = []
     for state, watts in sorted(leakage.items()):
         named = {output if pin == "IQ" else pin: level for pin, level in state}
@@ -622,7 +964,8 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
         "thresholds": engine.THRESHOLDS,
         "driver": "straight ramp, full swing in slew / (slew_high - slew_low)",
         "index": {"slew_ns": engine.SLEW_INDEX_NS, "load_pf": loads, "constraint_slew_ns": CONSTRAINT_SLEWS_NS},
-        "ff": {"clocked_on": flop.clock, "next_state": flop.data, "modes": flop.modes},
+        "ff": {"clocked_on": flop.clock, "next_state": flop.data, "modes": flop.modes,
+               "conditions": [when for when, _ in conditions if when]},
         "constraint": {"push_out": PUSH_OUT, "steps": SEARCH_STEPS, "load_pf": load,
                        "pulse_slew_ns": CONSTRAINT_SLEWS_NS[PULSE_SLEW]},
         "inputs": pins,
@@ -630,11 +973,14 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
         "modes": modes_out,
         "arcs": [],
         "leakage": leakage_out,
-        "run": {"rounds": rounds, "searches": len(searches), "ngspice_cpu_s": round(cpu, 2),
+        "run": {"rounds": rounds, "searches": len(everything), "ngspice_cpu_s": round(cpu, 2),
                 "ngspice_wall_s": round(wall, 2), "cpu_s": round(cpu + time.thread_time() - python_cpu, 2),
                 "wall_s": round(time.monotonic() - started, 2), "folder": str(folder)},
     }
-    result["run"]["trials"] = len(first) + SEARCH_STEPS * len(searches)
+    if mode_pin:
+        result["mode_pin"] = mode_pin
+    result["run"]["trials"] = (len(first) + len(scan) + 2 * len(late_setups)
+                               + sum(search.steps for search in everything))
     path = Path(out) / cell.name / f"{corner.name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1) + "\n")
@@ -743,7 +1089,7 @@ def cycle_trial(flop, modes, data, clock_slew, data_slew, load_pf, cycles=CYCLES
     data_ramp = engine.ramp_seconds(data_slew)
     start_level = 0 if data == "toggle" else data
     inputs = preamble(flop, start_level, modes)
-    first = READY + fast + LEAD + period / 4
+    first = ready(flop) + fast + flop.lead + period / 4
     level = start_level
     for k in range(cycles):
         rise = first + k * period

@@ -8,6 +8,7 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK_LIBERTY ?= build/lib/limber_tt_025C_1v80.lib
 BLOCK_THREADS ?= 2
 BLOCK_RUN := build/block/row_block
+BLOCK_CELLS ?= $(CELLS)
 BLOCK_TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -26,7 +27,7 @@ block: views
 
 	@echo "== block: floorplan, place and route"
 	@distance=$$($(PYTHON) block/tap_distance.py) || exit 1; \
-	  RUN_DIR=$(BLOCK_RUN) LIBERTY="$(BLOCK_LIBERTY)" TAP_DISTANCE=$$distance \
+	  RUN_DIR=$(BLOCK_RUN) LIBERTY="$(BLOCK_LIBERTY)" TAP_DISTANCE=$$distance ROW_CELLS="$(BLOCK_CELLS)" \
 	  PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) THREADS=$(BLOCK_THREADS) \
 	  openroad -no_init -no_splash -exit -log $(BLOCK_RUN)/openroad.log block/flow.tcl \
 	  > $(BLOCK_RUN)/openroad.out 2>&1 \
@@ -35,7 +36,7 @@ block: views
 
 	@echo "== block: GDS"
 	@cd $(BLOCK_RUN)/magic && \
-	  CELL_GDS_DIR=$(abspath build/gds) TECH_LEF=$(BLOCK_TECH_LEF) \
+	  CELL_GDS_DIR=$(abspath build/gds) TECH_LEF=$(BLOCK_TECH_LEF) ROW_CELLS="$(BLOCK_CELLS)" \
 	  DEF=$(abspath $(BLOCK_RUN)/row_block.def) GDS=$(abspath $(BLOCK_RUN)/row_block.gds) \
 	  magic -dnull -noconsole -rcfile $(BLOCK_MAGICRC) $(abspath block/gds.tcl) \
 	  < /dev/null > magic.log 2>&1 \

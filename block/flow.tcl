@@ -73,7 +73,8 @@ set_thread_count $threads
 # READ
 read_lef [need_file $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef]
 read_lef [need_file lef/limber_site.lef]
-foreach cell {limber_inv_1 limber_dff_1 limber_tap_1 limber_fill_1} {
+set row_cells [need ROW_CELLS]
+foreach cell $row_cells {
   read_lef [need_file lef/$cell.lef]
 }
 read_liberty $liberty
@@ -134,7 +135,9 @@ foreach row [$block getRows] {
 }
 set cell_area 0
 set used_area 0
-array set count {limber_inv_1 0 limber_dff_1 0 limber_tap_1 0 limber_fill_1 0}
+foreach name $row_cells {
+  set count($name) 0
+}
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
   set name [$master getName]
@@ -162,7 +165,7 @@ write_verilog $run_dir/row_block.final.v
 
 # FIGURES
 set figures [open $run_dir/figures.txt w]
-foreach name {limber_inv_1 limber_dff_1 limber_tap_1 limber_fill_1} {
+foreach name $row_cells {
   puts $figures "$name $count($name)"
 }
 puts $figures [format "core_um %.2f x %.2f" $core_width $core_height]

@@ -15,7 +15,7 @@ proc write_block {} {
   # byte with the nsdm and psdm bands that Magic would not draw from a .mag.
   gds readonly true
   gds rescale false
-  foreach cell {limber_inv_1 limber_dff_1 limber_tap_1 limber_fill_1} {
+  foreach cell $::env(ROW_CELLS) {
     gds read [need_file $cell_gds_dir/$cell.gds]
   }
 

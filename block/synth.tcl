@@ -15,7 +15,9 @@ yosys opt_clean -purge
 # CHECK AND WRITE
 yosys check -assert
 yosys select -assert-none {t:$*}
-yosys select -assert-count 16 t:limber_inv_1
+yosys select -assert-count 17 t:limber_inv_1
 yosys select -assert-count 4 t:limber_dff_1
+yosys select -assert-count 4 t:limber_dly4_1
+yosys select -assert-count 4 t:limber_sdcff_1
 yosys tee -o $run_dir/synth_stat.txt stat -liberty $liberty
 yosys write_verilog -noattr -noexpr -nohex -nodec $run_dir/row_block.v

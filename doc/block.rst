@@ -1,16 +1,38 @@
 Routed block
 ============
 
-The routed block ``row_block`` holds every row cell built so far. A chain of
-sixteen ``limber_inv_1`` stages runs from input port ``A`` to output port
-``Y``, and a four-stage shift register of ``limber_dff_1`` runs from ``D`` to
-``Q`` on ``CLK``. The RTL instantiates every inverter by name, so Yosys keeps
-the chain as written, and the shift register is a plain ``always`` block that
-``dfflibmap`` maps onto ``limber_dff_1``. The synthesis script stops unless it
-finds exactly 16 inverters and 4 flip-flops. The block shows that our row cells
-go through synthesis, placement, routing and GDS with the kit's tools, and that
-the result passes signoff's routed check. It will give way to the detector and
-Johnson divider block.
+The routed block ``row_block`` holds every row cell built so far.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cells
+     - Ports
+   * - inverter chain
+     - sixteen ``limber_inv_1``
+     - ``A`` to ``Y``
+   * - shift register, mapped by ``dfflibmap``
+     - four ``limber_dff_1``
+     - ``D`` to ``Q`` on ``CLK``
+   * - delay line
+     - four ``limber_dly4_1``
+     - ``E`` to ``X``
+   * - Johnson counter, one ``limber_inv_1`` in its loop
+     - four ``limber_sdcff_1``
+     - ``J`` on ``CLK``, speed from port ``SDC``
+
+The RTL instantiates every cell but the shift register's by name, so Yosys
+keeps them as written. The synthesis script stops unless it finds exactly 17
+inverters, 4 ``limber_dff_1``, 4 ``limber_dly4_1`` and 4 ``limber_sdcff_1``.
+SDC comes from a port until the detector is built. The block shows that our
+row cells go through synthesis, placement, routing and GDS with the kit's
+tools, and that the result passes signoff's routed check. It will give way to
+the detector and Johnson divider block.
+
+The list of row cells is the Makefile's ``CELLS``, passed to OpenROAD and
+Magic as ``ROW_CELLS``, so a new cell reaches the LEF reads, the cell count
+and the block GDS at once.
 
 Running the flow
 ----------------
@@ -67,11 +89,12 @@ Floorplan
    * - core
      - 23.92 x 23.80 um (52 sites by 10 rows of ``limber_site``), corner at (2.76, 2.38) um
    * - utilisation
-     - 25.0% (inverters, flip-flops and taps over the row area)
+     - 52.5% (every cell but the fillers over the row area)
    * - tracks
      - the kit's offsets and pitches, from the sky130hd platform's track script
    * - ports
-     - ``A``, ``Y``, ``CLK``, ``D`` and ``Q`` on met2 and met3 at the die edge,
+     - ``A``, ``Y``, ``CLK``, ``D``, ``Q``, ``E``, ``X``, ``SDC`` and ``J`` on met2
+       and met3 at the die edge,
        placed by ``place_pins``
 
 The core corner sits on whole sites and rows from the die origin.
@@ -155,8 +178,8 @@ this stage.
    * - Figure
      - Value
      - Command
-   * - ``limber_inv_1``, ``limber_dff_1``, ``limber_tap_1``, ``limber_fill_1``
-     - 16, 4, 6, 390
+   * - ``limber_inv_1``, ``limber_dff_1``, ``limber_dly4_1``, ``limber_sdcff_1``, ``limber_tap_1``, ``limber_fill_1``
+     - 17, 4, 4, 4, 6, 247
      - ``make block`` (``figures.txt``)
    * - detailed-routing violations
      - 0

@@ -11,8 +11,8 @@ was simulated for them.
 
 The plan was fixed as each row says. Where the part is not built yet, the fix is a
 rule that the part must follow when it is built. A row reads "open" until its test
-or run exists in the project. Rows 11 and 12 are covered by tests and runs that exist now.
-Rows 2 and 10 are covered in part, and the rest of their coverage is still open.
+or run exists in the project. Rows 1, 10, 11, 12 and 13 are covered by tests and runs that exist now.
+Rows 2 and 5 are covered in part, and the rest of their coverage is still open.
 
 .. list-table::
    :header-rows: 1
@@ -35,10 +35,13 @@ Rows 2 and 10 are covered in part, and the rest of their coverage is still open.
        runs freely, or SDC is latched while CLK is high and Clk_d =
        NAND(Clk_b, latched SDC) rests high. A window that remains becomes a setup
        or hold constraint on SDC, which never excuses a corrupted Q (row 13).
-     - Open. Planned: the sdc_toggle spec row (D = !Q, both SDC directions, both CI
-       corners, each at -40, 25 and 125 C), signoff's logic check, and a patched copy
-       whose selector can switch between unequal inputs, which must report
-       corruptions.
+     - limber_sdcff_1 keeps clk_d running. The sdc_toggle spec row (D = !Q, both
+       SDC directions, both CI corners, each at -40, 25 and 125 C) and signoff's
+       logic check run in CI. ``tests/test_sdc_benches.py`` applies
+       ``tests/faults/selector_static.patch`` (clk_d held high at SDC = 0, SDC
+       still switching the selector) to a copy of the schematic and expects the
+       bench to count corrupted samples, and it does. The two guards were compared
+       on the schematic by ``python3 -m limber.selector_study`` (datasheet).
    * - 2
      - blocking
      - Many copies in one deck did not make characterisation cheap. 50 flip-flop
@@ -97,9 +100,12 @@ Rows 2 and 10 are covered in part, and the rest of their coverage is still open.
      - Both phases are made from the selected clock. This is a deliberate
        difference from Fig. 3, and the datasheet states it. sdc_gain reports both
        data edges and binds the worse one.
-     - Open. Planned: the sdc_gain spec rows (dq_ratio, tcq_ratio) at both CI
-       corners, ``signoff sim signoff/limber.toml sdc_gain --schematic`` before
-       layout, and the block's minimum periods under SDC = 0 and SDC = 1.
+     - In part. Both phases are made from the selected clock, and the sdc_gain
+       spec rows run at both CI corners and three temperatures. They are not met:
+       on the schematic (``signoff sim signoff/limber.toml sdc_gain --schematic``)
+       the D-to-Q ratio came to 0.96 to 1.03 and the clock-to-Q ratio to 1.36
+       to 1.47, so the rows stand in ``signoff/pending`` (doc/sdcff.rst). Open:
+       the block's minimum periods under SDC = 0 and SDC = 1.
    * - 6
      - major
      - Letting the slower half of the 27-point grid detect put the threshold on
@@ -150,10 +156,14 @@ Rows 2 and 10 are covered in part, and the rest of their coverage is still open.
      - SDC setup is the latest change before a CLK edge, and SDC hold the earliest
        change after it, at which Q stays correct and clock-to-Q lies within 10% of
        the slower mode. A search that brackets nothing fails.
-     - In part. ``tests/test_sequential.py`` has a search whose failing end
-       passes and one whose passing end fails, and both stop with an error
-       instead of a bound. Open: one SDC value checked by a second simulation
-       (limber_sdcff_1 not built).
+     - The characteriser scans SDC edges from 0.3 ns before to 0.3 ns after the
+       CLK edge in 20 ps steps and bisects each side of any failing run, and a
+       search whose ends do not bracket a change raises
+       (``tests/test_sequential.py``, ``tests/test_sdc_constraints.py``). On
+       limber_sdcff_1 the scan found no window at either corner, so the Liberty
+       has no SDC constraint. ``tests/test_sdc_crosscheck.py`` repeats the scan
+       point nearest its limit (SDC falling 0.3 ns after CLK, Q falling, tt) in a
+       deck of its own and holds it to the characteriser's value within 1%.
    * - 11
      - major
      - Pins centred on y = 0.34k and x = 0.46k sit half a pitch off the kit's
@@ -195,7 +205,10 @@ Rows 2 and 10 are covered in part, and the rest of their coverage is still open.
        before to 300 ps after each CLK edge, in addition to the 16 even phases.
        Any corruption fails the row, and no Liberty constraint on SDC may excuse
        it.
-     - Open. Planned: the sdc_toggle spec row with the wider sweep.
+     - The sdc_toggle spec row sweeps both SDC edges in 10 ps steps from 300 ps
+       before to 300 ps after each CLK edge, besides the 16 even phases, at both
+       CI corners and three temperatures. limber_sdcff_1 does not use the
+       latched-SDC option.
    * - 14
      - major
      - The plan makes any remaining SDC window a Liberty constraint for OpenSTA

@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import layouts
+from . import layouts, sdc
 from . import rules as r
 from .char import corners, describe, engine, sequential
 
@@ -26,6 +26,10 @@ KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 KIT_DESCRIPTIONS = describe.DESCRIPTIONS.with_name("kit_cells.toml")
 
 FLOPS = {"limber_dff_1": "sky130_fd_sc_hd__dfxtp_1"}
+SDC_CELL = "limber_sdcff_1"
+SDC_BASE = "limber_dff_1"           # the conventional flip-flop of Table I
+SDC_MODES = {"sdc0": ("!SDC", {"SDC": 0}), "sdc1": ("SDC", {"SDC": 1})}
+SELECTOR = FOLDER / "selector.json"
 CLOCK_SLEW = 0.04                   # ns, the slews and load of every figure
 DATA_SLEW = 0.04
 LOAD_INDEX = sequential.CONSTRAINT_LOAD
@@ -56,9 +60,9 @@ def kit_area(cell, lef=None):
 
 
 # FIGURES OF ONE FLIP-FLOP
-def agreement_ps(clock_slew=CLOCK_SLEW, data_slew=DATA_SLEW):
+def agreement_ps(clock_slew=CLOCK_SLEW, data_slew=DATA_SLEW, late=0.0):
     """How far the sweep's push-out may lie from the bisection's: one sweep step and one bisection step."""
-    fail_end, pass_end = sequential.bracket("setup", clock_slew, data_slew)
+    fail_end, pass_end = sequential.bracket("setup", clock_slew, data_slew, late)
     return (sequential.SWEEP_STEP + (pass_end - fail_end) / 2 ** sequential.SEARCH_STEPS) * 1e12
 
 
@@ -68,7 +72,7 @@ def check_agreement(cell, corner, edge, bisection_ps, sweep_ps, limit_ps):
                              f"sweep's push-out {sweep_ps:.1f} ps differ by more than {limit_ps:.1f} ps")
 
 
-def char_result(cell, corner, kit):
+def char_result(cell, corner, kit, modes=1):
     path = engine.CHAR / ("kit" if kit else "") / cell / f"{corner}.json"
     if not path.is_file():
         raise DatasheetError(f"no characterisation {path}; run `make char` and `make char-kit`")
@@ -76,15 +80,22 @@ def char_result(cell, corner, kit):
         result = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from None
-    if "modes" not in result or len(result["modes"]) != 1:
-        raise DatasheetError(f"{path} is not a flip-flop with one mode")
+    if "modes" not in result or len(result["modes"]) != modes:
+        raise DatasheetError(f"{path} is not a flip-flop with {'one mode' if modes == 1 else f'{modes} modes'}")
     return result
 
 
-def flop_figures(cell, corner, kit, sweeps, cycles):
-    """Table figures of one flip-flop at one corner, from its characterisation, sweeps and cycle bench."""
-    result = char_result(cell, corner.name, kit)
-    mode = result["modes"][0]
+def mode_of(result, when):
+    found = [mode for mode in result["modes"] if mode["when"] == when]
+    if len(found) != 1:
+        raise DatasheetError(f"{result['cell']}: {len(found)} modes with when = '{when}'")
+    return found[0]
+
+
+def flop_figures(cell, corner, kit, sweeps, cycles, when="", modes=1):
+    """Table figures of one flip-flop at one corner and mode, from its characterisation, sweeps and cycle bench."""
+    result = char_result(cell, corner.name, kit, modes)
+    mode = mode_of(result, when)
     i = engine.SLEW_INDEX_NS.index(CLOCK_SLEW)
     c = sequential.CONSTRAINT_SLEWS_NS.index(CLOCK_SLEW)
     d = sequential.CONSTRAINT_SLEWS_NS.index(DATA_SLEW)
@@ -100,7 +111,8 @@ def flop_figures(cell, corner, kit, sweeps, cycles):
         "clock_capacitance_ff": max(result["inputs"][result["ff"]["clocked_on"]].values()) * 1e3,
         "data_capacitance_ff": max(result["inputs"][result["ff"]["next_state"]].values()) * 1e3,
     }
-    limit = agreement_ps()
+    late = mode.get("setup_failing_end_late_ns", {}).get(str(CLOCK_SLEW), 0.0) * 1e-9
+    limit = agreement_ps(late=late)
     for edge in ("rise", "fall"):
         points = sweeps[edge]["points"]
         best = sequential.minimum_d_to_q(points)
@@ -156,6 +168,54 @@ def measure(pairs, corner_list, jobs):
     return figures
 
 
+def gain_bench(corner, netlist=engine.EXTRACTED / f"{SDC_CELL}.spice"):
+    """The sdc_gain bench at a corner, its printed lines kept beside the page."""
+    folder = engine.CHAR / "sweep" / SDC_CELL / corner.name / "sdc_gain"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(corners.header(corner)) + "\n")
+    (folder / "sdc_gain.sp").write_text(sdc.gain_deck(header.resolve(), Path(netlist).resolve()))
+    text, cpu, wall = engine.run_ngspice(folder / "sdc_gain.sp")
+    raw = sdc.read_gain(text)
+    return {"raw_ps": {name: value * 1e12 for name, value in raw.items()}, "ratios": sdc.gain_figures(raw),
+            "cpu_s": round(cpu, 1)}
+
+
+def measure_sdc(corner_list, jobs):
+    """Sweeps and cycle benches of limber_sdcff_1 in each SDC mode, and the sdc_gain bench, at each corner."""
+    description = describe.load()[SDC_CELL]
+    load = engine.load_index(description.max_load_pf)[LOAD_INDEX]
+    jobs_list = []
+    for corner in corner_list:
+        result = char_result(SDC_CELL, corner.name, False, len(SDC_MODES))
+        for key, (when, modes) in SDC_MODES.items():
+            # a mode whose latches close later sweeps from as far out as its setup search did
+            late = mode_of(result, when).get("setup_failing_end_late_ns", {}).get(str(CLOCK_SLEW), 0.0) * 1e-9
+            offsets = sequential.sweep_offsets(CLOCK_SLEW, DATA_SLEW, late=late)
+            for edge in ("rise", "fall"):
+                jobs_list.append((corner.name, key, edge, lambda c=corner, e=edge, m=modes, o=offsets, s=late:
+                                  sequential.setup_sweep(description, c, e, o, CLOCK_SLEW, DATA_SLEW, load,
+                                                         modes=m, late=s)))
+            jobs_list.append((corner.name, key, "cycles", lambda c=corner, m=modes:
+                              sequential.cycle_energies(description, c, CLOCK_SLEW, DATA_SLEW, load, modes=m)))
+        jobs_list.append((corner.name, "gain", "bench", lambda c=corner: gain_bench(c)))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = list(pool.map(lambda job: (job[:3], job[3]()), jobs_list))
+    runs = {}
+    for (corner, key, what), value in done:
+        runs.setdefault(corner, {}).setdefault(key, {})[what] = value
+    out = {}
+    for corner in corner_list:
+        entry = out.setdefault(corner.name, {})
+        for key, (when, _) in SDC_MODES.items():
+            run = runs[corner.name][key]
+            entry[key] = flop_figures(SDC_CELL, corner, False, {e: run[e] for e in ("rise", "fall")},
+                                      run["cycles"], when=when, modes=len(SDC_MODES))
+            entry[key]["sweep"] = {e: run[e]["points"] for e in ("rise", "fall")}
+        entry["gain"] = runs[corner.name]["gain"]["bench"]
+    return {"corners": out, "load_pf": load}
+
+
 # RUN RECORD
 def run_record(jobs):
     try:
@@ -206,6 +266,35 @@ def plot_setup(figures, pairs, corner, path):
     pyplot.close(fig)
 
 
+def plot_sdc(figures, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    fig, axes = pyplot.subplots(1, 2, figsize=(10, 4.2), sharey=True)
+    curves = [(SDC_BASE, figures["cells"][SDC_BASE][corner], "tab:grey"),
+              (f"{SDC_CELL} SDC = 0", figures["sdc"]["corners"][corner]["sdc0"], "tab:blue"),
+              (f"{SDC_CELL} SDC = 1", figures["sdc"]["corners"][corner]["sdc1"], "tab:red")]
+    for axis, edge in zip(axes, ("rise", "fall")):
+        for label, entry, colour in curves:
+            points = [p for p in entry["sweep"][edge] if p["clock_to_q_ns"] is not None
+                      and p["offset_ns"] <= sequential.SWEEP_LAST * 1e9 + 1e-6]
+            offsets = [p["offset_ns"] * 1e3 for p in points]
+            axis.plot(offsets, [p["d_to_q_ns"] * 1e3 for p in points], "-", color=colour, label=f"{label} D-to-Q")
+            axis.plot(offsets, [p["clock_to_q_ns"] * 1e3 for p in points], ":", color=colour,
+                      label=f"{label} clock-to-Q")
+            axis.plot([entry[f"setup_min_dq_{edge}_ps"]], [entry[f"min_dq_{edge}_ps"]], "o", color=colour)
+        axis.set_title(f"{'rising' if edge == 'rise' else 'falling'} D, {corner}")
+        axis.set_xlabel("D-to-CLK offset (ps)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("delay (ps)")
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=110, metadata={"Software": None})
+    pyplot.close(fig)
+
+
 # DOCUMENT
 ROWS = [
     ("Area", "um2", "area_um2", 2),
@@ -229,6 +318,124 @@ ROWS = [
 ]
 
 
+SDC_ROWS = [
+    ("Setup by 10% push-out, D rising", "ps", "setup_pushout_rise_ps", 1),
+    ("Setup by 10% push-out, D falling", "ps", "setup_pushout_fall_ps", 1),
+    ("Setup at least D-to-Q, D rising", "ps", "setup_min_dq_rise_ps", 1),
+    ("Setup at least D-to-Q, D falling", "ps", "setup_min_dq_fall_ps", 1),
+    ("Clock-to-Q, Q rising", "ps", "clock_to_q_rise_ps", 1),
+    ("Clock-to-Q, Q falling", "ps", "clock_to_q_fall_ps", 1),
+    ("Least D-to-Q, D rising", "ps", "min_dq_rise_ps", 1),
+    ("Least D-to-Q, D falling", "ps", "min_dq_fall_ps", 1),
+    ("Hold, D rising", "ps", "hold_rise_ps", 1),
+    ("Hold, D falling", "ps", "hold_fall_ps", 1),
+    ("Energy a clock cycle, D still", "fJ", "energy_still_fj", 2),
+    ("Energy a clock cycle, D toggling", "fJ", "energy_toggle_fj", 2),
+    ("Area", "um2", "area_um2", 2),
+]
+GAIN_LIMITS = {"dq_ratio": ("sdc_dq_ratio", 0.9), "tcq_ratio": ("sdc_tcq_ratio", 1.0)}
+
+
+def render_sdc(figures):
+    run = figures["run"]
+    corner_names = figures["corners"]
+    sdc_figures = figures["sdc"]
+    title = f"{SDC_CELL} at SDC = 0 and 1 beside {SDC_BASE}"
+    lines = [title, "-" * len(title), "",
+             f"{SDC_CELL} is {SDC_BASE} with three blocks added. An SDC inverter, a free-running clock delay of",
+             "two inverters (clk_d), a selector of two transmission gates that passes CLK at SDC = 0 and clk_d at",
+             "SDC = 1, and a tri-state inverter beside the output inverter that is on at SDC = 1. Both phases of",
+             "the latch clocks are made from the selected clock. This differs on purpose from Fig. 3 of the",
+             "reference paper, where only one phase moves. With one phase moved, a falling D is still cut off by",
+             "the undelayed phase, so setup barely falls while clock-to-Q rises.", "",
+             "The rows follow Table I of the paper, measured as in the section above (CLK and D slews of",
+             f"{CLOCK_SLEW * 1e3:g} ps, {sdc_figures['load_pf'] * 1e3:.2f} fF on Q). {SDC_BASE} is the paper's",
+             "conventional flip-flop.", ""]
+    header = ["Figure", "Unit"]
+    for corner in corner_names:
+        header += [f"{SDC_BASE} {corner}", f"SDC = 0 {corner}", f"SDC = 1 {corner}"]
+    lines += [".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - " + "\n     - ".join(header))
+    for label, unit, key, digits in SDC_ROWS:
+        cells = [label, unit]
+        for corner in corner_names:
+            entry = sdc_figures["corners"][corner]
+            for value in (figures["cells"][SDC_BASE][corner][key], entry["sdc0"][key], entry["sdc1"][key]):
+                cells.append(f"{value:.{digits}f}")
+        lines.append("   * - " + "\n     - ".join(cells))
+    lines.append("")
+    for corner in corner_names:
+        lines += [f".. figure:: datasheet/sdc_{corner}.png", "",
+                  f"   D-to-Q (solid) and clock-to-Q (dotted) against the D-to-CLK offset at {corner}, as in",
+                  f"   Fig. 4 of the paper. Dots mark the least D-to-Q. Made by {run_name(run)}.", ""]
+
+    lines += ["The sdc_gain bench loads Q with the D inputs of four more cells that share CLK and SDC, drives",
+              f"CLK and D with {sdc.GAIN_SLEW * 1e12:.0f} ps ramps (20% to 80%), and finds the least D-to-Q by a",
+              f"golden-section search of {sdc.SEARCH_STEPS} steps over the offset. A ratio is SDC = 1 over",
+              "SDC = 0, the worse of the two data edges. The specification's limits are 0.9 (D-to-Q) and",
+              f"1.0 (clock-to-Q). The values below were made by {run_name(run)}, at the corner temperatures",
+              "only. signoff runs the same bench at -40, 25 and 125 C.", ""]
+    header = ["Figure", "Unit"] + corner_names
+    lines += [".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - " + "\n     - ".join(header))
+    names = list(next(iter(sdc_figures["corners"].values()))["gain"]["raw_ps"])
+    for name in names:
+        if name.startswith("setup_"):
+            continue
+        kind, edge, mode = name.split("_")
+        label = {"tcq": "Clock-to-Q", "dq": "Least D-to-Q"}[kind]
+        label += f", {'Q' if kind == 'tcq' else 'D'} {'rising' if edge == 'rise' else 'falling'}, SDC = {mode[-1]}"
+        cells = [label, "ps"] + [f"{sdc_figures['corners'][c]['gain']['raw_ps'][name]:.1f}" for c in corner_names]
+        lines.append("   * - " + "\n     - ".join(cells))
+    for ratio, (row, limit) in GAIN_LIMITS.items():
+        cells = [f"{row} (limit {limit:g})", "ratio"]
+        cells += [f"{sdc_figures['corners'][c]['gain']['ratios'][ratio]:.3f}" for c in corner_names]
+        lines.append("   * - " + "\n     - ".join(cells))
+    lines.append("")
+    lines += render_selector()
+    return lines
+
+
+def render_selector(path=SELECTOR):
+    if not path.is_file():
+        raise DatasheetError(f"no {path}; run python3 -m limber.selector_study")
+    study = json.loads(path.read_text())
+    options = study["options"]
+    lines = ["Choice of the selector guard", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
+             "The selector passes a glitch if it switches while its two inputs differ. Two guards were run on the",
+             "schematic before layout, with every other device the same. With a free-running clk_d the inputs",
+             "differ only for the few gate delays after each CLK edge. With an SDC latched while CLK is high and",
+             "clk_d = NAND(clk_e, latched SDC), clk_d rests high and the selector only switches while both inputs",
+             "are high, at the cost of a latch and a NAND (eight more devices). The table gives the corrupted",
+             "samples of the sdc_toggle bench and the energy a cycle, from "
+             + f"``{study['run']}``.", ""]
+    first = next(iter(options.values()))
+    toggle_points = list(first["corrupt_samples"])
+    energy_points = list(first["energy_fj"])
+    header = ["Figure"] + [name.replace("_", " ") for name in options]
+    lines += [".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - " + "\n     - ".join(header))
+    for point in toggle_points:
+        cells = [f"Corrupted samples, {point}"] + [str(options[o]["corrupt_samples"][point]) for o in options]
+        lines.append("   * - " + "\n     - ".join(cells))
+    for point in energy_points:
+        for data in ("still", "toggle"):
+            for level in ("sdc0", "sdc1"):
+                cells = [f"Energy a cycle (fJ), D {'still' if data == 'still' else 'toggling'}, "
+                         f"SDC = {level[-1]}, {point}"]
+                cells += [f"{options[o]['energy_fj'][point][f'{data}_fj'][level]:.2f}" for o in options]
+                lines.append("   * - " + "\n     - ".join(cells))
+    corrupted = {o: sum(options[o]["corrupt_samples"].values()) for o in options}
+    first_point = energy_points[0]
+    still = {o: options[o]["energy_fj"][first_point]["still_fj"]["sdc0"] for o in options}
+    lines += ["", "Corrupted samples in all: " + ", ".join(f"{o.replace('_', ' ')} {n}" for o, n in corrupted.items())
+              + f". At {first_point} with D still and SDC = 0, the free-running clk_d costs "
+              f"{still['free_running'] - still['latched']:.2f} fJ a cycle more than the latched guard. We chose the",
+              "free-running clk_d, which saves the eight devices of the latch and NAND and has no hazard near the",
+              "falling edge of the kind in row 13 of the design review.", ""]
+    return lines
+
+
 def render(figures):
     run = figures["run"]
     corner_names = figures["corners"]
@@ -239,7 +446,7 @@ def render(figures):
              "measured by the same bench: limber.char and ngspice on the netlist that `signoff extract` writes",
              "(RC extraction), with the kit's cell extracted from its own GDS through signoff/kit.toml. The",
              "kit's Liberty is not used. The page holds "
-             + ", ".join(pairs) + " so far.", "",
+             + ", ".join(pairs) + " so far, and then " + SDC_CELL + " beside " + SDC_BASE + ".", "",
              f"Every number and plot on this page was made by {run_name(run)}, with {run['workers']} ngspice",
              f"workers on a machine of {run['cores']} cores.", ""]
     for cell, kit_cell in pairs.items():
@@ -273,6 +480,8 @@ def render(figures):
                       f"   Clock-to-Q and D-to-Q against the D-to-CLK offset at {corner}, {cell} solid and",
                       f"   {kit_cell} dashed. Dots mark the least D-to-Q and grey lines the push-out setup. Made by",
                       f"   {run_name(run)}.", ""]
+    if "sdc" in figures:
+        lines += render_sdc(figures)
     return "\n".join(lines)
 
 
@@ -281,6 +490,9 @@ def write(figures):
     for cell in figures["pairs"]:
         for corner in figures["corners"]:
             plot_setup(figures, {cell: figures["pairs"][cell]}, corner, FOLDER / f"setup_{cell}_{corner}.png")
+    if "sdc" in figures:
+        for corner in figures["corners"]:
+            plot_sdc(figures, corner, FOLDER / f"sdc_{corner}.png")
     (DOC / "datasheet.rst").write_text(render(figures) + "\n")
 
 
@@ -297,6 +509,7 @@ def main(argv=None):
     jobs = args.jobs or engine.workers()
     corner_list = corners.ci_pair()
     figures = measure(FLOPS, corner_list, jobs)
+    figures["sdc"] = measure_sdc(corner_list, jobs)
     figures.update({"run": run_record(jobs), "corners": [c.name for c in corner_list], "pairs": FLOPS})
     FOLDER.mkdir(parents=True, exist_ok=True)
     FIGURES.write_text(json.dumps(figures, indent=1) + "\n")

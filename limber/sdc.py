@@ -43,7 +43,7 @@ CLOCK_RAMP = 50e-12
 SDC_RAMP = 100e-12
 SAMPLE_LEAD = 0.35e-9               # Q and D are read this long before each rising CLK edge
 SETTLE_CYCLES = 3
-MAX_STEP = 10e-12
+MAX_STEP = 50e-12                   # toggle runs; its samples moved by under 5 mV against 10 ps
 RAIL_SHARE = 0.1                    # a sample within this share of a rail is a logic level
 
 
@@ -125,7 +125,7 @@ def toggle_deck(header, netlist, changes, cell=CELL, period=PERIOD):
              *supplies(),
              f"vclk clk 0 pwl({pwl_text(clock_pwl(cycles, period))})",
              f"vsdc sdc 0 pwl({pwl_text(sdc_wave(changes, period))})",
-             ".option method=gear reltol=1e-4",
+             ".option method=gear reltol=1e-4 klu",
              f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}"]
     for k, t in enumerate(sample_times(cycles, period)):
         lines.append(f".meas tran q_{k} find v(q) at={t:.6g}")
@@ -171,12 +171,16 @@ def cycle_of_sample(k):
 LOAD_COUNT = 4
 GAIN_SLEW = 0.15e-9                 # CLK and D, 20% to 80%, the middle of the slew index
 GAIN_RAMP = GAIN_SLEW / 0.6         # rail to rail
-GAIN_EDGE = 1.8e-9                  # 50% point of the measured CLK edge
-GAIN_STOP = 3.3e-9
-LONG_SETUP = 0.8e-9                 # D settled this long before the edge for clock-to-Q
-SEARCH_LOW = -0.4e-9
-SEARCH_HIGH = 0.8e-9
-SEARCH_STEPS = 16                   # 0.6 ps of offset; D-to-Q is flat to well under that
+PREAMBLE_RISE = 0.05e-9             # a clock pulse that loads the old level
+PREAMBLE_FALL = 0.95e-9             # wider than the least high pulse at SDC = 1, 0.61 ns at ss
+PREAMBLE_RAMP = 0.05e-9
+GAIN_EDGE = 1.4e-9                  # 50% point of the measured CLK edge
+GAIN_STOP = 3.0e-9                  # clock-to-Q at SDC = 1 reaches 1.04 ns at ss
+GAIN_MAX_STEP = 20e-12              # 25 ps moved the least D-to-Q by 0.6% against 10 ps
+LONG_SETUP = 0.7e-9                 # D settled this long before the edge for clock-to-Q
+SEARCH_LOW = -0.3e-9
+SEARCH_HIGH = 0.6e-9
+SEARCH_STEPS = 8                    # 19 ps of offset about the least D-to-Q
 GOLDEN = 0.6180339887
 MISS = 1.0                          # D-to-Q score of an offset at which Q misses the new level
 CASES = [(mode, edge) for mode in (0, 1) for edge in ("rise", "fall")]
@@ -185,7 +189,7 @@ CASES = [(mode, edge) for mode in (0, 1) for edge in ("rise", "fall")]
 def gain_deck(header, netlist, cell=CELL):
     """Clock-to-Q and the least D-to-Q for each SDC level and D edge, with four cell D inputs on Q.
 
-    A clock pulse at 0.2 ns loads Q with the old level. The least D-to-Q comes
+    A clock pulse at 0.05 ns loads Q with the old level. The least D-to-Q comes
     from a golden-section search over the D-to-CLK offset with a fixed number
     of steps, and an offset at which Q misses scores 1 s.
     """
@@ -195,13 +199,14 @@ def gain_deck(header, netlist, cell=CELL):
     lines += [instance(f"xload{k}", "clk", "q", "sdc", f"q_load{k}", cell) for k in range(LOAD_COUNT)]
     lines += [*supplies(),
               "vclk clk 0 pwl(0 0 1 0)", "vd d 0 pwl(0 0 1 0)", "vsdc sdc 0 pwl(0 0 1 0)",
-              ".option method=gear reltol=1e-4",
+              ".option method=gear reltol=1e-4 klu",
               ".control", "setplot const",
-              "let vdd_v = @vpwr[dc]", "let half = vdd_v / 2", f"let late = {GAIN_EDGE - 1e-9:g}",
+              "let vdd_v = @vpwr[dc]", "let half = vdd_v / 2", f"let late = {GAIN_EDGE - 0.3e-9:g}",
               f"let ramp = {ramp:g}"]
     rise = GAIN_EDGE - ramp / 2
-    clock = (f"[ 0 0 0.2n 0 {0.2e-9 + ramp:g} $&vdd_v 0.6n $&vdd_v {0.6e-9 + ramp:g} 0 "
-             f"{rise:g} 0 {rise + ramp:g} $&vdd_v ]")
+    fast = PREAMBLE_RAMP
+    clock = (f"[ 0 0 {PREAMBLE_RISE:g} 0 {PREAMBLE_RISE + fast:g} $&vdd_v {PREAMBLE_FALL:g} $&vdd_v "
+             f"{PREAMBLE_FALL + fast:g} 0 {rise:g} 0 {rise + ramp:g} $&vdd_v ]")
     lines.append(f"alter @vclk[pwl] = {clock}")
     for mode, edge in CASES:
         old, new = ("0", "$&vdd_v") if edge == "rise" else ("$&vdd_v", "0")
@@ -215,7 +220,7 @@ def gain_deck(header, netlist, cell=CELL):
                     f"let d_start = {GAIN_EDGE:g} - offset - ramp / 2",
                     "let d_end = d_start + ramp",
                     f"alter @vd[pwl] = [ 0 {old} $&d_start {old} $&d_end {new} ]",
-                    f"tran 1p {GAIN_STOP:g} 0 {MAX_STEP:g}",
+                    f"tran 1p {GAIN_STOP:g} 0 {GAIN_MAX_STEP:g}",
                     f"let tcq = {MISS:g}",
                     f"let dq = {MISS:g}",
                     f"meas tran tcq trig v(clk) val=$&half rise=2 targ v(q) val=$&half {sense}=1 td=$&late",

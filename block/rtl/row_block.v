@@ -1,14 +1,21 @@
-// Every row cell in use: sixteen limber_inv_1 in a chain and a four-stage shift register.
+// Every row cell in use: an inverter chain, a delay line, a shift register and a Johnson counter.
 module row_block (
   input  wire A,
   output wire Y,
   input  wire CLK,
   input  wire D,
-  output wire Q
+  output wire Q,
+  input  wire E,
+  output wire X,
+  input  wire SDC,
+  output wire J
 );
 
   wire [14:0] link;
   reg  [3:0]  shift;
+  wire [2:0]  line;
+  wire [3:0]  johnson;
+  wire        johnson_d;
 
   limber_inv_1 stage0 (.A(A), .Y(link[0]));
   limber_inv_1 stage1 (.A(link[0]), .Y(link[1]));
@@ -32,5 +39,20 @@ module row_block (
     shift <= {shift[2:0], D};
 
   assign Q = shift[3];
+
+  // delay line of four stages
+  limber_dly4_1 delay0 (.A(E), .X(line[0]));
+  limber_dly4_1 delay1 (.A(line[0]), .X(line[1]));
+  limber_dly4_1 delay2 (.A(line[1]), .X(line[2]));
+  limber_dly4_1 delay3 (.A(line[2]), .X(X));
+
+  // four-stage Johnson counter, SDC from a port
+  limber_inv_1 feedback (.A(johnson[3]), .Y(johnson_d));
+  limber_sdcff_1 count0 (.CLK(CLK), .D(johnson_d), .SDC(SDC), .Q(johnson[0]));
+  limber_sdcff_1 count1 (.CLK(CLK), .D(johnson[0]), .SDC(SDC), .Q(johnson[1]));
+  limber_sdcff_1 count2 (.CLK(CLK), .D(johnson[1]), .SDC(SDC), .Q(johnson[2]));
+  limber_sdcff_1 count3 (.CLK(CLK), .D(johnson[2]), .SDC(SDC), .Q(johnson[3]));
+
+  assign J = johnson[3];
 
 endmodule

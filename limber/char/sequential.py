@@ -992,7 +992,7 @@ SWEEP_STEP = 2e-12
 SWEEP_LAST = 0.3e-9                 # latest data change before the clock in a sweep
 
 
-def sweep_offsets(clock_slew, data_slew, step=SWEEP_STEP, last=SWEEP_LAST):
+def sweep_offsets(clock_slew, data_slew, step=SWEEP_STEP, last=SWEEP_LAST, late=0.0):
     """Data-to-clock offsets from the failing end of the setup bracket up to last, in steps.
 
     The passing end of the bracket closes the list, so that the sweep's
@@ -1000,7 +1000,7 @@ def sweep_offsets(clock_slew, data_slew, step=SWEEP_STEP, last=SWEEP_LAST):
     flip-flop still pushed out about 0.5% at 0.3 ns, which moved the sweep's
     10% point 3 ps early against the bisection's.
     """
-    fail_end, pass_end = bracket("setup", clock_slew, data_slew)
+    fail_end, pass_end = bracket("setup", clock_slew, data_slew, late)
     last = min(last, pass_end)
     count = int(round((last - fail_end) / step))
     offsets = [fail_end + k * step for k in range(count + 1)]
@@ -1010,7 +1010,7 @@ def sweep_offsets(clock_slew, data_slew, step=SWEEP_STEP, last=SWEEP_LAST):
 
 
 def setup_sweep(cell, corner, data_edge, offsets, clock_slew, data_slew, load_pf, modes=None,
-                extracted=engine.EXTRACTED, out=engine.CHAR, combined=None):
+                extracted=engine.EXTRACTED, out=engine.CHAR, combined=None, late=0.0):
     """Clock-to-Q and data-to-Q against the data-to-clock offset, one trial an offset."""
     flop = cell.flop
     if flop is None:
@@ -1019,12 +1019,12 @@ def setup_sweep(cell, corner, data_edge, offsets, clock_slew, data_slew, load_pf
     output = next(iter(cell.outputs))
     netlist = Path(extracted) / f"{cell.name}.spice"
     ports = engine.netlist_ports(netlist, cell.name)
-    fail_end, pass_end = bracket("setup", clock_slew, data_slew)
+    fail_end, pass_end = bracket("setup", clock_slew, data_slew, late)
     for offset in offsets:
         if not fail_end <= offset <= pass_end:
             raise CharError(f"offset {offset * 1e12:.1f} ps lies outside {fail_end * 1e12:.1f} to "
                             f"{pass_end * 1e12:.1f} ps")
-    trials = [constraint_trial(flop, modes, "setup", clock_slew, data_slew, data_edge, offset, load_pf)
+    trials = [constraint_trial(flop, modes, "setup", clock_slew, data_slew, data_edge, offset, load_pf, late)
               for offset in offsets]
     label = data_edge + "".join(f"_{pin}{level}" for pin, level in sorted(modes.items()))
     folder = Path(out) / "sweep" / cell.name / corner.name

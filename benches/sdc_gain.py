@@ -7,7 +7,6 @@ ratios take the worse edge.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,12 +17,10 @@ from limber import sdc  # noqa: E402
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    (work / "sdc_gain.sp").write_text(sdc.gain_deck(header, netlist))
-    run = subprocess.run(["ngspice", "-b", "sdc_gain.sp"], cwd=work, capture_output=True, text=True)
-    (work / "sdc_gain.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"ngspice exited with {run.returncode}; see sdc_gain.log")
-    raw = sdc.read_gain(run.stdout)
+    try:
+        raw = sdc.run_gain(header, netlist, work)
+    except sdc.BenchError as error:
+        sys.exit(str(error))
     ratios = sdc.gain_figures(raw)
     for name, seconds in raw.items():
         print(f"{name}_ps = {seconds * 1e12:.2f}")

@@ -174,11 +174,9 @@ def gain_bench(corner, netlist=engine.EXTRACTED / f"{SDC_CELL}.spice"):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text("\n".join(corners.header(corner)) + "\n")
-    (folder / "sdc_gain.sp").write_text(sdc.gain_deck(header.resolve(), Path(netlist).resolve()))
-    text, cpu, wall = engine.run_ngspice(folder / "sdc_gain.sp")
-    raw = sdc.read_gain(text)
-    return {"raw_ps": {name: value * 1e12 for name, value in raw.items()}, "ratios": sdc.gain_figures(raw),
-            "cpu_s": round(cpu, 1)}
+    (folder / ".spiceinit").write_text(engine.SPICEINIT)
+    raw = sdc.run_gain(header.resolve(), Path(netlist).resolve(), folder)
+    return {"raw_ps": {name: value * 1e12 for name, value in raw.items()}, "ratios": sdc.gain_figures(raw)}
 
 
 def measure_sdc(corner_list, jobs):

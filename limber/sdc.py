@@ -2,7 +2,9 @@
 
 import math
 import re
+import subprocess
 from dataclasses import dataclass
+from pathlib import Path
 
 CELL = "limber_sdcff_1"
 PORTS = ("CLK", "D", "SDC", "Q", "VPWR", "VGND", "VPB", "VNB")
@@ -278,3 +280,14 @@ def read_gain(text):
             key = f"{kind}_{edge}_sdc{mode}"
             raw[key] = printed(text, key)
     return raw
+
+
+def run_gain(header, netlist, folder):
+    """The gain deck in folder; returns the raw delays in s. A failed measure is a miss, not an error."""
+    folder = Path(folder)
+    (folder / "sdc_gain.sp").write_text(gain_deck(header, netlist))
+    done = subprocess.run(["ngspice", "-b", "sdc_gain.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "sdc_gain.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / 'sdc_gain.log'}")
+    return read_gain(done.stdout)

@@ -163,3 +163,19 @@ def test_selector_switching_between_unequal_inputs_corrupts(tmp_path):
 
 def test_schematic_keeps_every_sample(tmp_path):
     assert run_toggle(SCHEMATIC, tmp_path) == []
+
+
+# RECORDED BENCH RUN
+def test_recorded_ratios_follow_from_raw_delays():
+    figures = ROOT / "doc/datasheet/figures.json"
+    if not figures.is_file():
+        pytest.fail("doc/datasheet/figures.json is missing; run make datasheet")
+    import json
+    corners_run = json.loads(figures.read_text())["sdc"]["corners"]
+    assert set(corners_run) == {"tt_025C_1v80", "ss_n40C_1v62"}
+    for corner, entry in corners_run.items():
+        raw, ratios = entry["gain"]["raw_ps"], entry["gain"]["ratios"]
+        dq = max(raw["dq_rise_sdc1"] / raw["dq_rise_sdc0"], raw["dq_fall_sdc1"] / raw["dq_fall_sdc0"])
+        tcq = max(raw["tcq_rise_sdc1"] / raw["tcq_rise_sdc0"], raw["tcq_fall_sdc1"] / raw["tcq_fall_sdc0"])
+        assert ratios["dq_ratio"] == pytest.approx(dq, rel=1e-9), corner
+        assert ratios["tcq_ratio"] == pytest.approx(tcq, rel=1e-9), corner

@@ -233,64 +233,63 @@ def run_name(run):
 
 
 # PLOTS
-def plot_setup(figures, pairs, corner, path):
+def sweep_points(entry, edge):
+    """The captured points of a sweep up to its last regular offset, as offsets and delays in ps."""
+    points = [p for p in entry["sweep"][edge] if p["clock_to_q_ns"] is not None
+              and p["offset_ns"] <= sequential.SWEEP_LAST * 1e9 + 1e-6]
+    return ([p["offset_ns"] * 1e3 for p in points], [p["clock_to_q_ns"] * 1e3 for p in points],
+            [p["d_to_q_ns"] * 1e3 for p in points])
+
+
+def edge_plot(corner, path, draw):
+    """One panel each for rising and falling D; draw(axis, edge) adds the curves."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     fig, axes = pyplot.subplots(1, 2, figsize=(10, 4.2), sharey=True)
-    styles = {False: "-", True: "--"}
     for axis, edge in zip(axes, ("rise", "fall")):
+        draw(axis, edge)
+        axis.set_title(f"{'rising' if edge == 'rise' else 'falling'} D, {corner}")
+        axis.set_xlabel("D-to-CLK offset (ps)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("delay (ps)")
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=110, metadata={"Software": None})
+    pyplot.close(fig)
+
+
+def plot_setup(figures, pairs, corner, path):
+    styles = {False: "-", True: "--"}
+
+    def draw(axis, edge):
         for cell, kit_cell in pairs.items():
             for name, kit in ((cell, False), (kit_cell, True)):
                 entry = figures["cells"][name][corner]
-                points = [p for p in entry["sweep"][edge] if p["clock_to_q_ns"] is not None
-                          and p["offset_ns"] <= sequential.SWEEP_LAST * 1e9 + 1e-6]
-                offsets = [p["offset_ns"] * 1e3 for p in points]
-                axis.plot(offsets, [p["clock_to_q_ns"] * 1e3 for p in points], styles[kit], color="tab:blue",
-                          label=f"{name} clock-to-Q")
-                axis.plot(offsets, [p["d_to_q_ns"] * 1e3 for p in points], styles[kit], color="tab:red",
-                          label=f"{name} D-to-Q")
+                offsets, clock_to_q, d_to_q = sweep_points(entry, edge)
+                axis.plot(offsets, clock_to_q, styles[kit], color="tab:blue", label=f"{name} clock-to-Q")
+                axis.plot(offsets, d_to_q, styles[kit], color="tab:red", label=f"{name} D-to-Q")
                 axis.plot([entry[f"setup_min_dq_{edge}_ps"]], [entry[f"min_dq_{edge}_ps"]], "o", color="tab:red")
                 axis.axvline(entry[f"setup_pushout_{edge}_ps"], linestyle=styles[kit], color="grey", linewidth=0.8)
-        axis.set_title(f"{'rising' if edge == 'rise' else 'falling'} D, {corner}")
-        axis.set_xlabel("D-to-CLK offset (ps)")
-        axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("delay (ps)")
-    axes[0].legend(fontsize=7)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=110, metadata={"Software": None})
-    pyplot.close(fig)
+
+    edge_plot(corner, path, draw)
 
 
 def plot_sdc(figures, corner, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    fig, axes = pyplot.subplots(1, 2, figsize=(10, 4.2), sharey=True)
     curves = [(SDC_BASE, figures["cells"][SDC_BASE][corner], "tab:grey"),
               (f"{SDC_CELL} SDC = 0", figures["sdc"]["corners"][corner]["sdc0"], "tab:blue"),
               (f"{SDC_CELL} SDC = 1", figures["sdc"]["corners"][corner]["sdc1"], "tab:red")]
-    for axis, edge in zip(axes, ("rise", "fall")):
+
+    def draw(axis, edge):
         for label, entry, colour in curves:
-            points = [p for p in entry["sweep"][edge] if p["clock_to_q_ns"] is not None
-                      and p["offset_ns"] <= sequential.SWEEP_LAST * 1e9 + 1e-6]
-            offsets = [p["offset_ns"] * 1e3 for p in points]
-            axis.plot(offsets, [p["d_to_q_ns"] * 1e3 for p in points], "-", color=colour, label=f"{label} D-to-Q")
-            axis.plot(offsets, [p["clock_to_q_ns"] * 1e3 for p in points], ":", color=colour,
-                      label=f"{label} clock-to-Q")
+            offsets, clock_to_q, d_to_q = sweep_points(entry, edge)
+            axis.plot(offsets, d_to_q, "-", color=colour, label=f"{label} D-to-Q")
+            axis.plot(offsets, clock_to_q, ":", color=colour, label=f"{label} clock-to-Q")
             axis.plot([entry[f"setup_min_dq_{edge}_ps"]], [entry[f"min_dq_{edge}_ps"]], "o", color=colour)
-        axis.set_title(f"{'rising' if edge == 'rise' else 'falling'} D, {corner}")
-        axis.set_xlabel("D-to-CLK offset (ps)")
-        axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("delay (ps)")
-    axes[0].legend(fontsize=7)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=110, metadata={"Software": None})
-    pyplot.close(fig)
+
+    edge_plot(corner, path, draw)
 
 
 # DOCUMENT

@@ -185,10 +185,10 @@ this stage.
      - 0
      - ``make block`` (``drt.count``, ``drt.rpt``)
    * - wall time on 2 cores
-     - 9.6 s
+     - 15.3 s
      - ``/usr/bin/time taskset -c 0,1 make block``, including ``make views``
    * - routed check
-     - pass, 7 of 7 items (each cell as drawn, LVS with 112 devices, DRC in Magic and KLayout)
+     - pass, 9 of 9 items (each cell as drawn, LVS with 282 devices, DRC in Magic and KLayout)
      - ``signoff run signoff/limber.toml`` at commit ``efe8ed5``, with the ``[routed]`` section below
 
 The block's results are named in ``signoff/limber.toml``::

@@ -89,8 +89,9 @@ the sharper latch clock that the two inverters make out of a slow CLK ramp.
 The specification loads Q with four cell D inputs that share CLK, and their
 masters are closed by the time Q moves, so the load is a few fF. At that load
 the tri-state's gates on ``slave`` cost more than its drive returns. Schematic
-runs of the sdc_gain deck (``limber.sdc.gain_deck`` with 12 search steps, CLK
-and D ramps of 0.15 ns, tt 25 C) on variants that were not kept, all with a
+runs of the sdc_gain deck as it stood before layout (``limber.sdc.gain_deck``
+with 12 search steps and a 10 ps time step, CLK and D slews of 0.15 ns from 20%
+to 80%, tt 25 C) on variants that were not kept, all with a
 clock delay of 0.63/0.94 and 1.26/1.89 um inverters and 0.84 um selector gates,
 gave these figures.
 

@@ -339,9 +339,9 @@ def render_sdc(figures):
     sdc_figures = figures["sdc"]
     title = f"{SDC_CELL} at SDC = 0 and 1 beside {SDC_BASE}"
     lines = [title, "-" * len(title), "",
-             f"{SDC_CELL} is {SDC_BASE} with three blocks added. An SDC inverter, a free-running clock delay of",
-             "two inverters (clk_d), a selector of two transmission gates that passes CLK at SDC = 0 and clk_d at",
-             "SDC = 1, and a tri-state inverter beside the output inverter that is on at SDC = 1. Both phases of",
+             f"{SDC_CELL} is {SDC_BASE} with an SDC inverter and three blocks added: a free-running clock delay",
+             "of two inverters (clk_d), a selector of two transmission gates that passes CLK at SDC = 0 and clk_d",
+             "at SDC = 1, and a tri-state inverter beside the output inverter that is on at SDC = 1. Both phases of",
              "the latch clocks are made from the selected clock. This differs on purpose from Fig. 3 of the",
              "reference paper, where only one phase moves. With one phase moved, a falling D is still cut off by",
              "the undelayed phase, so setup barely falls while clock-to-Q rises.", "",

@@ -6,8 +6,13 @@ budget for each stage beside the wall time we measured for it.
 
 Each stage below was run under ``taskset -c 0,1`` (or ``2,3``) so that it had 2
 of the machine's 8 cores, at commit ``fcafd92`` (limber_dly4_1 and
-limber_sdcff_1 added, KLU in every deck). The whole of ``.ci/run`` on a clean
-clone is given at the end.
+limber_sdcff_1 added, KLU in every deck).
+
+The whole of ``.ci/run`` took 29 min 52 s on a clean clone of main at
+``b49ce96`` with an empty ``HOME``, under ``taskset -c 2,3``. A second clean
+clone (``435ddd7``) ran at the same time on cores 0 and 1 and took as long.
+Its log gives pytest 98 s, and with the signoff time above that leaves about
+11 minutes for the build, most of it characterisation.
 
 .. list-table::
    :header-rows: 1

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from layout_checks import drawn_gate_widths, metal1_tracks_used
 from limber import rules
 from limber.layouts import dff_1
 
@@ -35,13 +36,7 @@ def test_signal_pins_on_track_crossings(cell):
 
 
 def test_inner_metal1_leaves_three_tracks_free(cell):
-    half = rules.RAIL_WIDTH // 2
-    reach = rules.M1_WIDTH // 2 + rules.M1_SPACE
-    used = set()
-    for x0, y0, x1, y1 in cell.rects["metal1"]:
-        if y1 <= half or y0 >= rules.CELL_HEIGHT - half:
-            continue
-        used |= {y for y in rules.pin_tracks_y() if y0 < y + reach and y1 > y - reach}
+    used = metal1_tracks_used(cell)
     assert len(used) <= 2
     pins = {(label.box[1] + label.box[3]) // 2 for label in cell.labels if label.text in ("D", "Q")}
     assert not pins & used
@@ -49,11 +44,7 @@ def test_inner_metal1_leaves_three_tracks_free(cell):
 
 # DEVICES
 def test_gate_widths_match_schematic(cell):
-    drawn = Counter()
-    for layer, model in (("scnfet", "nfet"), ("scpfet", "pfet")):
-        for x0, y0, x1, y1 in cell.rects[layer]:
-            assert x1 - x0 == rules.L_MIN
-            drawn[(model, y1 - y0)] += 1
+    drawn = drawn_gate_widths(cell)
     wanted = Counter()
     for model, w in re.findall(r"sky130_fd_pr__(nfet|pfet)_01v8 w=([0-9.]+)", SCHEMATIC.read_text()):
         wanted[(model, round(float(w) * 1000))] += 1

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from layout_checks import drawn_gate_widths, metal1_tracks_used
 from limber import rules
 from limber.layouts import dly4_1
 
@@ -45,23 +46,13 @@ def test_signal_pins_on_track_crossings(cell):
 
 
 def test_inner_metal1_leaves_three_tracks_free(cell):
-    half = rules.RAIL_WIDTH // 2
-    reach = rules.M1_WIDTH // 2 + rules.M1_SPACE
-    used = set()
-    for x0, y0, x1, y1 in cell.rects["metal1"]:
-        if y1 <= half or y0 >= rules.CELL_HEIGHT - half:
-            continue
-        used |= {y for y in rules.pin_tracks_y() if y0 < y + reach and y1 > y - reach}
+    used = metal1_tracks_used(cell)
     assert len(rules.pin_tracks_y()) - len(used) >= 3
 
 
 # DEVICES
 def test_gate_widths_match_schematic(cell, devices):
-    drawn = Counter()
-    for layer, model in (("scnfet", "nfet"), ("scpfet", "pfet")):
-        for x0, y0, x1, y1 in cell.rects[layer]:
-            assert x1 - x0 == rules.L_MIN
-            drawn[(model, y1 - y0)] += 1
+    drawn = drawn_gate_widths(cell)
     wanted = Counter((model, round(w * 1000)) for *_, model, w, _ in devices)
     assert drawn == wanted
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from layout_checks import drawn_gate_widths, metal1_tracks_used
 from limber import rules
 from limber.layouts import sdcff_1
 
@@ -59,10 +60,7 @@ def test_signal_pins_on_track_crossings(cell):
 
 
 def test_inner_metal1_leaves_three_tracks_free(cell):
-    reach = rules.M1_WIDTH // 2 + rules.M1_SPACE
-    used = set()
-    for x0, y0, x1, y1 in inner_metal1(cell):
-        used |= {y for y in rules.pin_tracks_y() if y0 < y + reach and y1 > y - reach}
+    used = metal1_tracks_used(cell)
     assert len(rules.pin_tracks_y()) - len(used) >= 3
     pins = {centre(label)[1] for label in cell.labels if label.text in ("D", "SDC", "Q")}
     assert not pins & used
@@ -82,11 +80,7 @@ def test_inner_metal1_clear_of_pin_vias(cell):
 
 # DEVICES
 def test_gate_widths_match_schematic(cell, devices):
-    drawn = Counter()
-    for layer, model in (("scnfet", "nfet"), ("scpfet", "pfet")):
-        for x0, y0, x1, y1 in cell.rects[layer]:
-            assert x1 - x0 == rules.L_MIN
-            drawn[(model, y1 - y0)] += 1
+    drawn = drawn_gate_widths(cell)
     wanted = Counter((model, w) for model, w, l in devices)
     assert len(devices) == 34
     assert drawn == wanted

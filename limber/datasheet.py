@@ -107,6 +107,11 @@ def flop_figures(cell, corner, kit, sweeps, cycles, when="", modes=1):
         "pulse_low_ps": mode["pulse_width"]["pulse_low"] * 1e3,
         "energy_still_fj": cycles["still_pj"] * 1e3,
         "energy_toggle_fj": cycles["toggle_pj"] * 1e3,
+        "clock_pin_still_fj": cycles["clock_pin_pj"] * 1e3,
+        "clock_pin_toggle_fj": cycles["clock_pin_toggle_pj"] * 1e3,
+        "energy_total_still_fj": (cycles["still_pj"] + cycles["clock_pin_pj"]) * 1e3,
+        "energy_total_toggle_fj": (cycles["toggle_pj"] + cycles["clock_pin_toggle_pj"]) * 1e3,
+        "data_pin_toggle_fj": cycles["data_pin_toggle_pj"] * 1e3,
         "leakage_mean_nw": sum(s["power_nw"] for s in result["leakage"]) / len(result["leakage"]),
         "clock_capacitance_ff": max(result["inputs"][result["ff"]["clocked_on"]].values()) * 1e3,
         "data_capacitance_ff": max(result["inputs"][result["ff"]["next_state"]].values()) * 1e3,
@@ -293,6 +298,13 @@ def plot_sdc(figures, corner, path):
 
 
 # DOCUMENT
+def figure(entry, key, where):
+    if key not in entry:
+        raise DatasheetError(f"the figures hold no {key} for {where}; they predate this generator, so run "
+                             "make datasheet")
+    return entry[key]
+
+
 ROWS = [
     ("Area", "um2", "area_um2", 2),
     ("Clock-to-Q, Q rising", "ps", "clock_to_q_rise_ps", 1),
@@ -309,6 +321,11 @@ ROWS = [
     ("Least CLK low pulse", "ps", "pulse_low_ps", 1),
     ("Energy a clock cycle, D still", "fJ", "energy_still_fj", 2),
     ("Energy a clock cycle, D toggling", "fJ", "energy_toggle_fj", 2),
+    ("CLK pin energy a cycle, D still", "fJ", "clock_pin_still_fj", 2),
+    ("CLK pin energy a cycle, D toggling", "fJ", "clock_pin_toggle_fj", 2),
+    ("Energy a cycle with the CLK pin, D still", "fJ", "energy_total_still_fj", 2),
+    ("Energy a cycle with the CLK pin, D toggling", "fJ", "energy_total_toggle_fj", 2),
+    ("D pin energy a cycle, D toggling", "fJ", "data_pin_toggle_fj", 2),
     ("Leakage, mean of the eight states", "nW", "leakage_mean_nw", 3),
     ("CLK capacitance", "fF", "clock_capacitance_ff", 2),
     ("D capacitance", "fF", "data_capacitance_ff", 2),
@@ -328,6 +345,11 @@ SDC_ROWS = [
     ("Hold, D falling", "ps", "hold_fall_ps", 1),
     ("Energy a clock cycle, D still", "fJ", "energy_still_fj", 2),
     ("Energy a clock cycle, D toggling", "fJ", "energy_toggle_fj", 2),
+    ("CLK pin energy a cycle, D still", "fJ", "clock_pin_still_fj", 2),
+    ("CLK pin energy a cycle, D toggling", "fJ", "clock_pin_toggle_fj", 2),
+    ("Energy a cycle with the CLK pin, D still", "fJ", "energy_total_still_fj", 2),
+    ("Energy a cycle with the CLK pin, D toggling", "fJ", "energy_total_toggle_fj", 2),
+    ("D pin energy a cycle, D toggling", "fJ", "data_pin_toggle_fj", 2),
     ("Area", "um2", "area_um2", 2),
 ]
 GAIN_LIMITS = {"dq_ratio": ("sdc_dq_ratio", 0.9), "tcq_ratio": ("sdc_tcq_ratio", 1.0)}
@@ -357,7 +379,9 @@ def render_sdc(figures):
         cells = [label, unit]
         for corner in corner_names:
             entry = sdc_figures["corners"][corner]
-            for value in (figures["cells"][SDC_BASE][corner][key], entry["sdc0"][key], entry["sdc1"][key]):
+            for value in (figure(figures["cells"][SDC_BASE][corner], key, f"{SDC_BASE} at {corner}"),
+                          figure(entry["sdc0"], key, f"{SDC_CELL} at SDC = 0 at {corner}"),
+                          figure(entry["sdc1"], key, f"{SDC_CELL} at SDC = 1 at {corner}")):
                 cells.append(f"{value:.{digits}f}")
         lines.append("   * - " + "\n     - ".join(cells))
     lines.append("")
@@ -459,7 +483,11 @@ def render(figures):
                   f"{agreement_ps():.1f} ps of the bisection's. Hold is the offset after CLK at which clock-to-Q",
                   "pushes out by 10% or Q takes the new value. The energy a cycle is drawn from VPWR and VPB less",
                   f"the load's CV2, with a {sequential.CYCLE_PERIOD * 1e9:g} ns clock, and D either held (the mean of",
-                  "0 and 1) or toggled once a cycle so that Q toggles too.", ""]
+                  "0 and 1) or toggled once a cycle so that Q toggles too.", "",
+                  "The CLK pin energy is the charge that the CLK source delivers from the start of each rising ramp",
+                  "to the start of the falling ramp, times VDD, which is what the clock driver draws from its own",
+                  "supply for this pin. The rows with the CLK pin add it to the cell's energy. The D pin energy is",
+                  "taken in the same way over each rise of D, which comes once in two cycles.", ""]
         header = ["Figure", "Unit"]
         for corner in corner_names:
             header += [f"{cell} {corner}", f"{kit_cell} {corner}"]
@@ -469,7 +497,8 @@ def render(figures):
             cells = [label, unit]
             for corner in corner_names:
                 for name in (cell, kit_cell):
-                    cells.append(f"{figures['cells'][name][corner][key]:.{digits}f}")
+                    value = figure(figures["cells"][name][corner], key, f"{name} at {corner}")
+                    cells.append(f"{value:.{digits}f}")
             lines.append("   * - " + "\n     - ".join(cells))
         lines.append("")
         for corner in corner_names:

@@ -2,6 +2,7 @@
 
 import itertools
 import json
+import math
 import shutil
 import time
 from dataclasses import dataclass, field
@@ -1098,7 +1099,7 @@ def cycle_trial(flop, modes, data, clock_slew, data_slew, load_pf, cycles=CYCLES
             level = 1 - level
             inputs[flop.data].edge(rise + period / 4, data_ramp, level)
     windows = [(first + k * period - period / 4, first + (k + 1) * period - period / 4) for k in range(1, cycles)]
-    return Trial("cycle", inputs, load_pf, windows[-1][1], {"windows": windows, "data": data})
+    return Trial("cycle", inputs, load_pf, windows[-1][1], {"windows": windows, "data": data, "cycles": cycles})
 
 
 def cycle_energy(data, trial, output, vdd):
@@ -1116,9 +1117,63 @@ def cycle_energy(data, trial, output, vdd):
     return total / len(trial.info["windows"])
 
 
+# INPUT PIN ENERGY
+def rising_spans(wave, stop):
+    """(start, end) of each rise of an input: from the start of its ramp to the start of the next fall, or stop."""
+    points = wave.points
+    spans = []
+    for k in range(1, len(points)):
+        if points[k][1] <= points[k - 1][1]:
+            continue
+        end = next((points[m - 1][0] for m in range(k + 1, len(points)) if points[m][1] < points[m - 1][1]), stop)
+        spans.append((points[k - 1][0], end))
+    return spans
+
+
+def driver_energies(data, pin, spans, vdd):
+    """Energy the pin's source delivers in each span: the charge into the pin times the supply.
+
+    ngspice gives the current into the source's + terminal, so the charge
+    into the pin is minus its integral. A rising input charges its pin, so a
+    span that gives back charge marks a broken bench or a swapped sign.
+    """
+    current = data[f"i(v{pin.lower()})"]
+    energies = []
+    for span in spans:
+        start, stop = clip(data, span)
+        charge = -waves.integral(data.time, current, start, stop)
+        if not math.isfinite(charge) or charge <= 0:
+            raise CharError(f"the {pin} source delivers {charge:.4g} C from {start:.4g} to {stop:.4g} s, "
+                            "not a positive charge")
+        energies.append(charge * vdd)
+    return energies
+
+
+def clock_pin_energy(data, trial, flop, vdd):
+    """Energy a cycle that the CLK source delivers, one rise in each window of a cycle trial."""
+    spans = rising_spans(trial.inputs[flop.clock], trial.stop)
+    counted = []
+    for start, stop in trial.info["windows"]:
+        inside = [span for span in spans if start <= span[0] < stop]
+        if len(inside) != 1:
+            raise CharError(f"{len(inside)} rises of {flop.clock} in the window {start:.4g} to {stop:.4g} s, not one")
+        counted += inside
+    return sum(driver_energies(data, flop.clock, counted, vdd)) / len(counted)
+
+
+def data_pin_energy(data, trial, flop, vdd):
+    """Energy a cycle that the D source delivers while D rises, over every cycle of a cycle trial."""
+    spans = rising_spans(trial.inputs[flop.data], trial.stop)
+    return sum(driver_energies(data, flop.data, spans, vdd)) / trial.info["cycles"]
+
+
 def cycle_energies(cell, corner, clock_slew, data_slew, load_pf, modes=None,
                    extracted=engine.EXTRACTED, out=engine.CHAR, combined=None):
-    """Energy per clock cycle in pJ with data still (mean of 0 and 1) and with data toggling."""
+    """Energy per clock cycle in pJ with data still (mean of 0 and 1) and with data toggling.
+
+    still_pj and toggle_pj are drawn from the cell's supplies, the clock_pin
+    and data_pin figures from the sources that drive CLK and D.
+    """
     flop = cell.flop
     modes = modes or {}
     output = next(iter(cell.outputs))
@@ -1131,4 +1186,8 @@ def cycle_energies(cell, corner, clock_slew, data_slew, load_pf, modes=None,
         shutil.rmtree(folder / label)
     data, _, _, _ = run_round(cell, corner, netlist, ports, trials, folder, label, combined)
     energies = [cycle_energy(wave, trial, output, corner.vdd) * 1e12 for trial, wave in zip(trials, data)]
-    return {"still_pj": (energies[0] + energies[1]) / 2, "toggle_pj": energies[2]}
+    clock = [clock_pin_energy(wave, trial, flop, corner.vdd) * 1e12 for trial, wave in zip(trials, data)]
+    return {"still_pj": (energies[0] + energies[1]) / 2, "toggle_pj": energies[2],
+            "clock_pin_pj": (clock[0] + clock[1]) / 2, "clock_pin_toggle_pj": clock[2],
+            "clock_pin_d0_pj": clock[0], "clock_pin_d1_pj": clock[1],
+            "data_pin_toggle_pj": data_pin_energy(data[2], trials[2], flop, corner.vdd) * 1e12}

@@ -6,7 +6,7 @@ CELLS := limber_inv_1 limber_tap_1 limber_fill_1 limber_dff_1 limber_dly4_1 limb
 TYPICAL_LIB := lib/limber_tt_025C_1v80.lib
 
 .PHONY: all views pcells bench extract char lib verilog bench-char update-views test \
-        signoff-pcells signoff-limber check clean char-kit datasheet selector-study
+        signoff-pcells signoff-limber check clean char-kit datasheet selector-study clocking-study
 
 all: views pcells bench lib verilog block
 
@@ -51,6 +51,10 @@ datasheet: char char-kit
 # The schematic runs that chose limber_sdcff_1's selector guard; not part of CI.
 selector-study:
 	$(PYTHON) -m limber.selector_study
+
+# The schematic runs that chose limber_sdcff_1's clocking; not part of CI.
+clocking-study:
+	$(PYTHON) -m limber.clocking_study
 
 # Copies the rebuilt LEF and Liberty over the committed views, to be run before a commit.
 update-views: views lib

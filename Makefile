@@ -6,7 +6,7 @@ CELLS := limber_inv_1 limber_tap_1 limber_fill_1 limber_dff_1 limber_dly4_1 limb
 TYPICAL_LIB := lib/limber_tt_025C_1v80.lib
 
 .PHONY: all views pcells bench extract char lib verilog bench-char update-views test \
-        signoff-pcells signoff-limber check clean char-kit datasheet selector-study clocking-study
+        signoff-pcells signoff-limber check clean char-kit datasheet clocking-study
 
 all: views pcells bench lib verilog block
 
@@ -47,10 +47,6 @@ char-kit:
 # Not part of CI. Commit the code first, so that the page names a commit that holds it.
 datasheet: char char-kit
 	$(PYTHON) -m limber.datasheet
-
-# The schematic runs that chose limber_sdcff_1's selector guard; not part of CI.
-selector-study:
-	$(PYTHON) -m limber.selector_study
 
 # The schematic runs that chose limber_sdcff_1's clocking; not part of CI.
 clocking-study:

@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import layouts, sdc
+from . import clocking_study, layouts, sdc
 from . import rules as r
 from .char import corners, describe, engine, sequential
 
@@ -29,7 +29,7 @@ FLOPS = {"limber_dff_1": "sky130_fd_sc_hd__dfxtp_1"}
 SDC_CELL = "limber_sdcff_1"
 SDC_BASE = "limber_dff_1"           # the conventional flip-flop of Table I
 SDC_MODES = {"sdc0": ("!SDC", {"SDC": 0}), "sdc1": ("SDC", {"SDC": 1})}
-SELECTOR = FOLDER / "selector.json"
+CLOCKING = clocking_study.OUT
 CLOCK_SLEW = 0.04                   # ns, the slews and load of every figure
 DATA_SLEW = 0.04
 LOAD_INDEX = sequential.CONSTRAINT_LOAD
@@ -361,12 +361,14 @@ def render_sdc(figures):
     sdc_figures = figures["sdc"]
     title = f"{SDC_CELL} at SDC = 0 and 1 beside {SDC_BASE}"
     lines = [title, "-" * len(title), "",
-             f"{SDC_CELL} is {SDC_BASE} with an SDC inverter and three blocks added: a free-running clock delay",
-             "of two inverters (clk_d), a selector of two transmission gates that passes CLK at SDC = 0 and clk_d",
-             "at SDC = 1, and a tri-state inverter beside the output inverter that is on at SDC = 1. Both phases of",
-             "the latch clocks are made from the selected clock. This differs on purpose from Fig. 3 of the",
-             "reference paper, where only one phase moves. With one phase moved, a falling D is still cut off by",
-             "the undelayed phase, so setup barely falls while clock-to-Q rises.", "",
+             f"{SDC_CELL} is {SDC_BASE} with an SDC inverter, a NAND of clk_b and SDC that gives the delayed",
+             "clock clk_d (resting high at SDC = 0), a selector of two transmission gates that passes CLK at",
+             "SDC = 0 and clk_d at SDC = 1 onto the master's clock, an always-on gate equal to one side of the",
+             "selector on the slave's clock, and a tri-state inverter beside the output inverter that is on at",
+             "SDC = 1. Only the master's pass pfet and keeper nfet take the selected clock. The slave, the master's",
+             "pass nfet and keeper pfet stay on CLK and clk_b, so at SDC = 1 the master closes about one gate",
+             "delay after the slave opens. This differs on purpose from Fig. 3 of the reference paper, where both",
+             "latches move (see doc/sdcff.rst).", "",
              "The rows follow Table I of the paper, measured as in the section above (CLK and D slews of",
              f"{CLOCK_SLEW * 1e3:g} ps, {sdc_figures['load_pf'] * 1e3:.2f} fF on Q). {SDC_BASE} is the paper's",
              "conventional flip-flop.", ""]
@@ -413,47 +415,23 @@ def render_sdc(figures):
         cells += [f"{sdc_figures['corners'][c]['gain']['ratios'][ratio]:.3f}" for c in corner_names]
         lines.append("   * - " + "\n     - ".join(cells))
     lines.append("")
-    lines += render_selector()
+    lines += render_clocking()
     return lines
 
 
-def render_selector(path=SELECTOR):
+def render_clocking(path=CLOCKING):
     if not path.is_file():
-        raise DatasheetError(f"no {path}; run python3 -m limber.selector_study")
+        raise DatasheetError(f"no {path}; run make clocking-study")
     study = json.loads(path.read_text())
-    options = study["options"]
-    lines = ["Choice of the selector guard", "~~~~~~~~~~~~~~~~~~~~~~~~~~~~", "",
-             "The selector passes a glitch if it switches while its two inputs differ. Two guards were run on the",
-             "schematic before layout, with every other device the same. With a free-running clk_d the inputs",
-             "differ only for the few gate delays after each CLK edge. With an SDC latched while CLK is high and",
-             "clk_d = NAND(clk_e, latched SDC), clk_d rests high and the selector only switches while both inputs",
-             "are high, at the cost of a latch and a NAND (eight more devices). The table gives the corrupted",
-             "samples of the sdc_toggle bench and the energy a cycle, from "
-             + f"``{study['run']}``.", ""]
-    first = next(iter(options.values()))
-    toggle_points = list(first["corrupt_samples"])
-    energy_points = list(first["energy_fj"])
-    header = ["Figure"] + [name.replace("_", " ") for name in options]
-    lines += [".. list-table::", "   :header-rows: 1", ""]
-    lines.append("   * - " + "\n     - ".join(header))
-    for point in toggle_points:
-        cells = [f"Corrupted samples, {point}"] + [str(options[o]["corrupt_samples"][point]) for o in options]
-        lines.append("   * - " + "\n     - ".join(cells))
-    for point in energy_points:
-        for data in ("still", "toggle"):
-            for level in ("sdc0", "sdc1"):
-                cells = [f"Energy a cycle (fJ), D {'still' if data == 'still' else 'toggling'}, "
-                         f"SDC = {level[-1]}, {point}"]
-                cells += [f"{options[o]['energy_fj'][point][f'{data}_fj'][level]:.2f}" for o in options]
-                lines.append("   * - " + "\n     - ".join(cells))
-    corrupted = {o: sum(options[o]["corrupt_samples"].values()) for o in options}
-    first_point = energy_points[0]
-    still = {o: options[o]["energy_fj"][first_point]["still_fj"]["sdc0"] for o in options}
-    lines += ["", "Corrupted samples in all: " + ", ".join(f"{o.replace('_', ' ')} {n}" for o, n in corrupted.items())
-              + f". At {first_point} with D still and SDC = 0, the free-running clk_d costs "
-              f"{still['free_running'] - still['latched']:.2f} fJ a cycle more than the latched guard. We chose the",
-              "free-running clk_d, which saves the eight devices of the latch and NAND and has no hazard near the",
-              "falling edge of the kind in row 13 of the design review.", ""]
+    choice = study.get("choice")
+    if not choice:
+        raise DatasheetError(f"{path} holds no choice; run make clocking-study with every variant")
+    lines = ["Choice of the clocking", "~~~~~~~~~~~~~~~~~~~~~~", "",
+             f"Seven clockings were run on the schematic before layout, from ``{study['run']}``. The chain is",
+             "the sdc_shift bench at 50 ps of skew in both modes at six corner and temperature points, the SDC = 0",
+             f"columns are against {SDC_BASE} on the same trials, and the ratios come from the sdc_gain bench.",
+             f"The {choice['variant'].replace('_', ' ')} variant was built: {choice['reason']}.", ""]
+    lines += clocking_study.table(study)
     return lines
 
 

@@ -35,7 +35,6 @@ committed views with the next build.
 | `make block` | the routed block in `build/block/` |
 | `make bench-char` | characterises limber_inv_1 and limber_dff_1 and prints their CPU and wall seconds with the core count |
 | `make char-kit` | extracts the kit's cells named in `signoff/kit.toml` from the kit's GDS and measures them on our bench |
-| `make selector-study` | runs the two selector guards of limber_sdcff_1 on the schematic (sdc_toggle and the energy a cycle) into `doc/datasheet/selector.json` (not part of CI) |
 | `make clocking-study` | runs the clocking variants of limber_sdcff_1 on the schematic at both corners of the CI pair (sdc_gain, hold, the sdc_shift chain, sdc_toggle and the energy a cycle) and writes the choice to `doc/datasheet/clocking.json` (not part of CI) |
 | `make datasheet` | the setup sweeps and cycle-energy runs of each flip-flop and its kit cell, then `doc/datasheet.rst` and its plots (not part of CI) |
 

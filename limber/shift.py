@@ -222,3 +222,29 @@ def report(results):
     if len(results) > 1:
         figures += [f"wrong_samples_{name} = {len(wrong)}" for name, (wrong, _) in results.items()]
     return lines, figures
+
+
+# STUDY RUNS OUTSIDE SIGNOFF
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python3 -m limber.shift")
+    parser.add_argument("--cell", default="limber_sdcff_1")
+    parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
+    parser.add_argument("--process", default="ff", choices=corners.PROCESSES)
+    parser.add_argument("--vdd", type=float, default=1.98)
+    parser.add_argument("--temp", type=float, default=-40)
+    parser.add_argument("--skew-ps", type=float, default=SKEW * 1e12)
+    args = parser.parse_args(argv)
+    name = f"{args.process}_{'n' if args.temp < 0 else ''}{abs(args.temp):g}C_{args.vdd:.2f}".replace(".", "v")
+    corner = corners.Corner(name, args.process, args.vdd, args.temp)
+    netlist = Path(args.netlist or engine.EXTRACTED / f"{args.cell}.spice")
+    modes = SDC_MODES if "SDC" in [port.upper() for port in engine.netlist_ports(netlist, args.cell)] else ({},)
+    results = run_corner(netlist, corner, engine.BUILD / "shift" / args.cell / name, args.cell, modes,
+                         args.skew_ps * 1e-12)
+    notes, figures = report(results)
+    print(f"# {args.cell} at {name}, {args.skew_ps:g} ps of skew a stage, {netlist}")
+    print("\n".join(notes + figures))
+
+
+if __name__ == "__main__":
+    main()

@@ -424,7 +424,7 @@ def choose(verdicts):
 # VARIANTS OF THE STUDY
 # Every width fits one finger of the template (nfets to 0.595 um, pfets to 0.72 um).
 DRAWN_CLOCKS = {"select_n": 0.52, "select_p": 0.72, "tri_n": 0.42, "tri_p": 0.42}
-SHORT_PATH = {"master_n": 0.52, "master_p": 0.72, "slave_pass_n": 0.52, "slave_pass_p": 0.72}
+SHORT_PATH = {"master_n": 0.52, "master_p": 0.72, "slave_pass_n": 0.52}
 VARIANTS = [
     Variant("both_latches", "the cell as built: both latches on the selected clock, clk_d free-running",
             latch_clocks="both", delayed="inverters", widths={"mclk_n": 0.52, "mclk_p": 0.72}),
@@ -438,7 +438,7 @@ VARIANTS = [
             master_complement="late", widths=DRAWN_CLOCKS),
     Variant("each_phase_nor", "a selector for each master phase, the complement from clk_b or "
             "NOR(CLK, sdc_b)", master_complement="nor", widths=DRAWN_CLOCKS),
-    Variant("short_path", "slave_gate with a wider master inverter and slave pass gate",
+    Variant("short_path", "slave_gate with a wider master inverter and slave pass nfet",
             master_complement="clk_b", slave_gate=True, widths={**DRAWN_CLOCKS, **SHORT_PATH}),
 ]
 

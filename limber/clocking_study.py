@@ -60,17 +60,14 @@ def gate(prefix, a, b, on_n, on_p, width, width_p=None):
             fet(f"{prefix}P", "p", a, on_p, b, width if width_p is None else width_p)]
 
 
-def latch(prefix, inp, node, node_b, open_n, open_p, pass_n, pass_p, inverter_n, inverter_p, keeper_n=None):
-    """Pass gate, inverter and clocked keeper: open while open_n is high and open_p low.
-
-    keeper_n, when given, takes the keeper's pfet off open_n.
-    """
+def latch(prefix, inp, node, node_b, open_n, open_p, pass_n, pass_p, inverter_n, inverter_p):
+    """Pass gate, inverter and clocked keeper: open while open_n is high and open_p low."""
     keeper = prefix.lower()
     return [*gate(f"XT{prefix}", inp, node, open_n, open_p, pass_n, pass_p),
             *inverter(f"XI{prefix}", node_b, node, inverter_n, inverter_p),
             fet(f"XK{prefix}N1", "n", node, open_p, f"{keeper}_n", 0.42),
             fet(f"XK{prefix}N2", "n", f"{keeper}_n", node_b, "VGND", 0.42),
-            fet(f"XK{prefix}P1", "p", node, keeper_n or open_n, f"{keeper}_p", 0.42),
+            fet(f"XK{prefix}P1", "p", node, open_n, f"{keeper}_p", 0.42),
             fet(f"XK{prefix}P2", "p", f"{keeper}_p", node_b, "VPWR", 0.42)]
 
 
@@ -90,7 +87,7 @@ class Variant:
     master_complement: str = "inverter"     # "inverter" of the true clock, "clk_b" itself, or a second
                                             # selector from clk_b to "nor" = NOR(CLK, sdc_b) or "late" = !clk_d
     slave_gate: bool = False        # slave clocked through an always-on gate equal to the selector's
-    keeper_true: bool = False       # master keeper's pfet on the true clock's own inverter
+    tri_inverter: bool = False      # the gated output inverter's sdc_b from an SDC inverter of its own
     widths: dict = field(default_factory=dict)
 
     def width(self, key):
@@ -121,7 +118,7 @@ def schematic(variant):
     elif variant.delayed == "nand":
         lines += ["* SLAVE CLOCK COMPLEMENT", *inverter("XC", "clk_b", "CLK", w("clkb_n"), w("clkb_p")),
                   "* DELAYED CLOCK, RESTING HIGH AT SDC = 0",
-                  *nand("XNA", "clk_d", "clk_b", "SDC", w("nand_n"), w("nand_p"))]
+                  *nand("XNA", "clk_d", "SDC", "clk_b", w("nand_n"), w("nand_p"))]
     else:
         raise StudyError(f"{name}: unknown delayed clock '{variant.delayed}'")
 
@@ -180,23 +177,21 @@ def schematic(variant):
     else:
         raise StudyError(f"{name}: unknown latch clocks '{variant.latch_clocks}'")
 
-    keeper_clock = None
-    if variant.keeper_true:
-        if true_clock != "clk_m" or complement == "inverter":
-            raise StudyError(f"{name}: a keeper on the true clock needs a selected true clock and another complement")
-        lines += ["* MASTER KEEPER CLOCK", *inverter("XK", "clk_kb", "clk_m", 0.42, 0.42)]
-        keeper_clock = "clk_kb"
     lines += ["* MASTER, OPEN WHILE ITS TRUE CLOCK IS LOW",
               *latch("M", "D", "master", "master_b", complement_clock, true_clock, w("master_pass_n"),
-                     w("master_pass_p"), w("master_n"), w("master_p"), keeper_clock),
+                     w("master_pass_p"), w("master_n"), w("master_p")),
               "* SLAVE, OPEN WHILE CLK IS HIGH",
               *latch("S", "master_b", "slave", "slave_b", slave_clk, slave_clkb, w("slave_pass_n"), w("slave_pass_p"), w("slave_n"),
                      w("slave_p")),
               "* OUTPUT INVERTER", *inverter("XO", "Q", "slave", w("out_n"), w("out_p")),
-              "* GATED OUTPUT INVERTER, ON AT SDC = 1",
-              fet("XGN1", "n", "Q", "SDC", "gate_n", w("tri_n")),
+              "* GATED OUTPUT INVERTER, ON AT SDC = 1"]
+    enable_b = "sdc_b"
+    if variant.tri_inverter:
+        lines += inverter("XH", "sdc_bq", "SDC", 0.42, 0.42)
+        enable_b = "sdc_bq"
+    lines += [fet("XGN1", "n", "Q", "SDC", "gate_n", w("tri_n")),
               fet("XGN2", "n", "gate_n", "slave", "VGND", w("tri_n")),
-              fet("XGP1", "p", "Q", "sdc_b", "gate_p", w("tri_p")),
+              fet("XGP1", "p", "Q", enable_b, "gate_p", w("tri_p")),
               fet("XGP2", "p", "gate_p", "slave", "VPWR", w("tri_p")),
               ".ends"]
     return "\n".join(lines) + "\n"
@@ -439,7 +434,7 @@ VARIANTS = [
     Variant("each_phase_nor", "a selector for each master phase, the complement from clk_b or "
             "NOR(CLK, sdc_b)", master_complement="nor", widths=DRAWN_CLOCKS),
     Variant("short_path", "slave_gate with a wider master inverter and slave pass nfet",
-            master_complement="clk_b", slave_gate=True, widths={**DRAWN_CLOCKS, **SHORT_PATH}),
+            master_complement="clk_b", slave_gate=True, tri_inverter=True, widths={**DRAWN_CLOCKS, **SHORT_PATH}),
 ]
 
 

@@ -40,7 +40,7 @@ def inner_metal1(cell):
 # FRAME AND PINS
 def test_width(cell):
     assert cell.width == sdcff_1.SITES * rules.SITE_WIDTH
-    assert sdcff_1.SITES == 28
+    assert sdcff_1.SITES == 36
 
 
 def test_port_order(cell):
@@ -82,7 +82,7 @@ def test_inner_metal1_clear_of_pin_vias(cell):
 def test_gate_widths_match_schematic(cell, devices):
     drawn = drawn_gate_widths(cell)
     wanted = Counter((model, w) for model, w, l in devices)
-    assert len(devices) == 34
+    assert len(devices) == 38
     assert drawn == wanted
 
 

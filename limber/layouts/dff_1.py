@@ -19,6 +19,7 @@ W_POUT = 720
 W_PMASTER = 630                     # master inverter pfet
 
 POLY_DIFF_SPACE = 75                # poly.4
+WIDE_DIFF_CLEAR = 80                # a wider diffusion's step from the next gate, as limber_dff_1 draws it
 
 # Diffusion contacts. A strip that joins n to p (a wall) keeps its li an end enclosure past
 # each cut and li spacing clear of the rail li. A rail strip encloses its cut along x, so
@@ -162,7 +163,7 @@ def bus(cell, x0, x1, track):
 
 
 # CROSSED CLOCK PAIR
-def crossed_pair(cell, x, input_li, p_drop=None):
+def crossed_pair(cell, x, input_li, p_drop=None, first_n=W_SMALL):
     """Two gate lines whose n and p halves take opposite clocks, as a latch's pass gate and keeper do.
 
     The first n gate and the second p gate are one poly net (the mid jog), contacted just
@@ -173,17 +174,23 @@ def crossed_pair(cell, x, input_li, p_drop=None):
     p_drop moves the first p gate's drop to the contact row to that x and leaves out its
     contact, for a caller that joins it there in poly.
 
+    first_n widens the first n gate's diffusion, 0.25 um either side of it. The second gate line
+    then moves right to keep that wider diffusion clear of its poly, and the output wall's n cut
+    moves with it.
+
     The p gates sit PAIR_SKEW left of the n gates, and both walls jog to match. The mid jog
     then climbs over the contact row that much sooner, and the second n contact follows it.
     Returns the x of the mid-jog, first-p and second-n contacts.
     """
-    second = x + GATE + 2 * r.LICON_GATE_SPACE + r.LICON
+    widen = 0 if first_n == W_SMALL else r.SD_EXTENSION + WIDE_DIFF_CLEAR - r.LICON_GATE_SPACE - r.LICON \
+        - r.LICON_GATE_SPACE
+    second = x + GATE + 2 * r.LICON_GATE_SPACE + r.LICON + max(0, widen)
     first_p = x - PAIR_SKEW
     second_p = second - PAIR_SKEW
     pad = _half(r.LICON) + r.LICON_POLY_ENCLOSURE
 
     # gates and walls
-    n_top = nfet(cell, x, top_cap=False)
+    n_top = nfet(cell, x, first_n, top_cap=False)
     nfet(cell, second, top_cap=False)
     p_bottom = pfet(cell, first_p, bottom_cap=False)
     pfet(cell, second_p, bottom_cap=False)
@@ -191,6 +198,8 @@ def crossed_pair(cell, x, input_li, p_drop=None):
     output_cut = x + GATE + r.LICON_GATE_SPACE
     jogged_wall(cell, input_cut, input_li, skew=PAIR_SKEW)
     jogged_wall(cell, output_cut, output_cut, skew=PAIR_SKEW)
+    if first_n != W_SMALL:
+        cell.rect("ndiff", x - r.SD_EXTENSION, NFET_Y, x + GATE + r.SD_EXTENSION, NFET_Y + first_n)
 
     # mid jog, first n gate to second p gate
     mid_x = x + MID_OFFSET
@@ -213,7 +222,7 @@ def crossed_pair(cell, x, input_li, p_drop=None):
     # low jog, second n gate
     second_n_x = max(riser + GATE + r.POLY_SPACE + pad,
                      output_cut + r.LICON + r.LI_SPACE + _half(r.LI_WIDTH))
-    cell.rect("poly", second, n_top, second + GATE, LOW_JOG[1])
+    cell.rect("poly", second, NFET_Y + W_SMALL, second + GATE, LOW_JOG[1])
     cell.rect("poly", second, LOW_JOG[0], second_n_x + pad, LOW_JOG[1])
     cell.rect("poly", second_n_x - pad, LOW_JOG[0], second_n_x + pad, CONTACT_Y)
     gate_contact(cell, second_n_x)
@@ -233,11 +242,12 @@ class Latches(NamedTuple):
     first_end: int                  # right end of the latch diffusion
 
 
-def latches(cell, origin=ORIGIN, p_drop=None):
+def latches(cell, origin=ORIGIN, p_drop=None, master_inverter=(W_SMALL, W_PMASTER), slave_pass_n=W_SMALL):
     """Master, slave and slave inverter on one diffusion from the D wall to the SB wall.
 
     origin is the x of the master's first n gate. The clock and complement contacts are
-    left for the caller to join. p_drop goes to the master's crossed pair.
+    left for the caller to join. p_drop goes to the master's crossed pair. The master
+    inverter's nfet and pfet and the slave pass gate's nfet may be drawn wider.
     """
     def at(x):
         return origin + x
@@ -260,14 +270,14 @@ def latches(cell, origin=ORIGIN, p_drop=None):
 
     x_m = x_mb + GATE + rail
     m_contact = mb_contact + 2 * pad + r.POLY_SPACE
-    column(cell, x_m, pw=W_PMASTER)
+    column(cell, x_m, nw=master_inverter[0], pw=master_inverter[1])
     gate_contact(cell, m_contact, along_x=True)
 
     # SLAVE
     slave_p_x = m_contact + 2 * pad + r.POLY_SPACE
     mb_li = slave_p_x + li + r.LI_SPACE
     x4 = mb_li + r.LICON + r.LI_SPACE + li - MID_OFFSET
-    clk_slave_n, clkb_slave_p, clkb_slave_n = crossed_pair(cell, x4, mb_li)
+    clk_slave_n, clkb_slave_p, clkb_slave_n = crossed_pair(cell, x4, mb_li, first_n=slave_pass_n)
     s_li = x4 + GATE + r.LICON_GATE_SPACE
 
     # The S run dips to the deep channel under the slave's second n contact and must climb
@@ -296,8 +306,11 @@ def latches(cell, origin=ORIGIN, p_drop=None):
     p_start = n_start - PAIR_SKEW
     cell.rect("ndiff", n_start, NFET_Y, first_end, NFET_Y + W_SMALL)
     cell.rect("pdiff", p_start, PFET_TOP - W_SMALL, first_end, PFET_TOP)
-    cell.rect("pdiff", x_m - r.SD_EXTENSION, PFET_TOP - W_PMASTER, x_m + GATE + r.SD_EXTENSION,
+    cell.rect("pdiff", x_m - r.SD_EXTENSION, PFET_TOP - master_inverter[1], x_m + GATE + r.SD_EXTENSION,
               PFET_TOP)
+    if master_inverter[0] != W_SMALL:
+        cell.rect("ndiff", x_m - r.SD_EXTENSION, NFET_Y, x_m + GATE + r.SD_EXTENSION,
+                  NFET_Y + master_inverter[0])
 
     # LI ROUTES
     # M to the master inverter over the contact row, MB back under it. Past the master's rail

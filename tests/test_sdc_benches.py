@@ -9,7 +9,7 @@ from limber.char import corners, engine
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells/limber_sdcff_1.spice"
-STATIC_PATCH = ROOT / "tests/faults/selector_static.patch"
+RESTS_LOW_PATCH = ROOT / "tests/faults/clk_d_rests_low.patch"
 VDD = 1.8
 
 
@@ -148,15 +148,20 @@ def run_toggle(netlist, folder):
     return sdc.corrupt_samples(q, d, corner.vdd)
 
 
-def test_static_clk_d_patch_says_so():
-    first = STATIC_PATCH.read_text().splitlines()[0]
+def test_resting_low_patch_says_so():
+    first = RESTS_LOW_PATCH.read_text().splitlines()[0]
     assert first.lower().startswith("deliberate test bug")
 
 
-def test_selector_switching_between_unequal_inputs_corrupts(tmp_path):
+# Listed miss (signoff/pending, library:miss:clk_d_rests_low). The master's pass nfet and keeper
+# pfet stay on clk_b, so a low glitch on clk_m while CLK is high reaches only the pass pfet, and
+# the keeper holds the master through it; the bench counted no corruption at any of its six points.
+@pytest.mark.xfail(strict=True, reason="the master's clk_b side holds it through a clk_m glitch")
+def test_clk_d_resting_low_corrupts(tmp_path):
     (tmp_path / "cells").mkdir()
     shutil.copy(SCHEMATIC, tmp_path / "cells")
-    done = subprocess.run(["patch", "-p1", "-i", str(STATIC_PATCH)], cwd=tmp_path, capture_output=True, text=True)
+    done = subprocess.run(["patch", "-p1", "-i", str(RESTS_LOW_PATCH)], cwd=tmp_path, capture_output=True,
+                          text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert len(run_toggle(tmp_path / "cells/limber_sdcff_1.spice", tmp_path)) > 0
 

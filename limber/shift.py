@@ -239,8 +239,8 @@ def main(argv=None):
     corner = corners.Corner(name, args.process, args.vdd, args.temp)
     netlist = Path(args.netlist or engine.EXTRACTED / f"{args.cell}.spice")
     modes = SDC_MODES if "SDC" in [port.upper() for port in engine.netlist_ports(netlist, args.cell)] else ({},)
-    results = run_corner(netlist, corner, engine.BUILD / "shift" / args.cell / name, args.cell, modes,
-                         args.skew_ps * 1e-12)
+    folder = engine.BUILD / "shift" / args.cell / f"{name}_{args.skew_ps:g}ps"
+    results = run_corner(netlist, corner, folder, args.cell, modes, args.skew_ps * 1e-12)
     notes, figures = report(results)
     print(f"# {args.cell} at {name}, {args.skew_ps:g} ps of skew a stage, {netlist}")
     print("\n".join(notes + figures))

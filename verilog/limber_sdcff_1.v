@@ -23,14 +23,14 @@ module limber_sdcff_1 (CLK, D, SDC, Q
 
   // clock-to-Q at clock slew 0.15 ns and load 0.007071 pF; setup and hold at slew 0.04 ns, the later of the rise and fall constraints
   specify
-    if (~SDC) (posedge CLK => (Q +: D)) = (0.3583, 0.4321);
-    if (SDC) (posedge CLK => (Q +: D)) = (0.5252, 0.5859);
-    $setuphold(posedge CLK &&& (~SDC), D, 0.0533, 0.0715);
-    $setuphold(posedge CLK &&& (SDC), D, -0.0595, 0.2259);
-    $width(posedge CLK &&& (~SDC), 0.2418);
-    $width(negedge CLK &&& (~SDC), 0.1530);
-    $width(posedge CLK &&& (SDC), 0.3253);
-    $width(negedge CLK &&& (SDC), 0.1846);
+    if (~SDC) (posedge CLK => (Q +: D)) = (0.2747, 0.3305);
+    if (SDC) (posedge CLK => (Q +: D)) = (0.2670, 0.3037);
+    $setuphold(posedge CLK &&& (~SDC), D, 0.0706, 0.0130);
+    $setuphold(posedge CLK &&& (SDC), D, 0.0382, 0.0997);
+    $width(posedge CLK &&& (~SDC), 0.1846);
+    $width(negedge CLK &&& (~SDC), 0.1609);
+    $width(posedge CLK &&& (SDC), 0.1785);
+    $width(negedge CLK &&& (SDC), 0.3086);
   endspecify
 endmodule
 `endcelldefine

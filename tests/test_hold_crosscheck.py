@@ -1,0 +1,57 @@
+from pathlib import Path
+
+import pytest
+
+import plain_deck
+from limber import libparse
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests/cases/limber_sdcff_1_hold_sdc1.sp"
+NETLIST = ROOT / "build/extracted/limber_sdcff_1.spice"
+DECK_NETLIST = "build/extracted/limber_sdcff_1.spice"
+LIBERTY = ROOT / "lib/limber_tt_025C_1v80.lib"
+CELL = "limber_sdcff_1"
+# The deck steps at 2 ps and bisects 12 times, the characteriser at up to 10 ps and 10 times.
+# 3 ps is under half the gap to the falling-D hold and far under the SDC = 0 hold's.
+TOLERANCE_PS = 3.0
+
+
+def liberty_hold(cell, when, edge="rise"):
+    """The hold of D at the first grid point (CLK and D at the least slew) under one condition, in ps."""
+    found = [timing for timing in cell.one("pin", "D").all("timing")
+             if timing.attributes.get("timing_type") == "hold_rising" and timing.attributes.get("when") == when]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} hold_rising groups with when = {when!r}")
+    table = found[0].one(f"{edge}_constraint")
+    return libparse.numbers(table.get("values")[0])[0][0] * 1e3
+
+
+def fake_cell(holds):
+    groups = "".join(
+        f'timing () {{ related_pin : "CLK"; timing_type : hold_rising; when : "{when}"; '
+        f'rise_constraint (t) {{ values ("{value}, 0.5", "0.5, 0.5"); }} }}' for when, value in holds)
+    text = f'library (x) {{ cell ({CELL}) {{ pin (D) {{ direction : input; {groups} }} }} }}'
+    return libparse.parse(text).one("cell", CELL)
+
+
+def test_liberty_hold_takes_the_named_condition_in_either_order():
+    assert liberty_hold(fake_cell([("!SDC", 0.010), ("SDC", 0.040)]), "SDC") == pytest.approx(40.0)
+    assert liberty_hold(fake_cell([("SDC", 0.040), ("!SDC", 0.010)]), "SDC") == pytest.approx(40.0)
+    assert liberty_hold(fake_cell([("SDC", 0.040), ("!SDC", 0.010)]), "!SDC") == pytest.approx(10.0)
+
+
+def test_liberty_hold_missing_or_repeated_fails():
+    with pytest.raises(ValueError):
+        liberty_hold(fake_cell([("!SDC", 0.010)]), "SDC")
+    with pytest.raises(ValueError):
+        liberty_hold(fake_cell([("SDC", 0.010), ("SDC", 0.020)]), "SDC")
+
+
+def test_hold_at_sdc1_matches_a_second_simulation(tmp_path):
+    if not LIBERTY.is_file():
+        pytest.fail(f"{LIBERTY.relative_to(ROOT)} is missing")
+    cell = libparse.read(LIBERTY).one("cell", CELL)
+    stdout, log = plain_deck.run(DECK, DECK_NETLIST, NETLIST, tmp_path)
+    values = plain_deck.results(stdout, ("hold", "reference", "fail_end_passed", "pass_end_passed"))
+    assert values["fail_end_passed"] == 0 and values["pass_end_passed"] == 1, f"no bracket; see {log}"
+    assert values["hold"] * 1e12 == pytest.approx(liberty_hold(cell, "SDC"), abs=TOLERANCE_PS)

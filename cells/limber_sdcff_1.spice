@@ -24,13 +24,14 @@ XSP1 clk_d sdc_b clk_m VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
 XWN CLK VPWR clk_s VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XWP CLK VGND clk_s VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
 
-* MASTER, OPEN WHILE CLK_M IS LOW AND CLK_B HIGH
+* MASTER, OPEN WHILE CLK_M IS LOW AND CLK_B HIGH; THE KEEPER'S PULL-DOWN ALSO LETS GO WHEN CLK_S FALLS
 XTMN D clk_b master VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XTMP D clk_m master VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XIMN master_b master VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XIMP master_b master VPWR VPB sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
 XKMN1 master clk_m master_n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XKMN2 master_n master_b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKMN2 master_n master_b master_k VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XKMN3 master_k clk_s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XKMP1 master clk_b master_p VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XKMP2 master_p master_b VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 

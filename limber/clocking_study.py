@@ -60,15 +60,22 @@ def gate(prefix, a, b, on_n, on_p, width, width_p=None):
             fet(f"{prefix}P", "p", a, on_p, b, width if width_p is None else width_p)]
 
 
-def latch(prefix, inp, node, node_b, open_n, open_p, pass_n, pass_p, inverter_n, inverter_p):
-    """Pass gate, inverter and clocked keeper: open while open_n is high and open_p low."""
+def latch(prefix, inp, node, node_b, open_n, open_p, pass_n, pass_p, inverter_n, inverter_p, cut=None):
+    """Pass gate, inverter and clocked keeper: open while open_n is high and open_p low.
+
+    cut puts a third nfet, on that net, at the foot of the keeper's pull-down, so that the
+    pull-down lets go when cut falls even while open_p is still high.
+    """
     keeper = prefix.lower()
-    return [*gate(f"XT{prefix}", inp, node, open_n, open_p, pass_n, pass_p),
-            *inverter(f"XI{prefix}", node_b, node, inverter_n, inverter_p),
-            fet(f"XK{prefix}N1", "n", node, open_p, f"{keeper}_n", 0.42),
-            fet(f"XK{prefix}N2", "n", f"{keeper}_n", node_b, "VGND", 0.42),
-            fet(f"XK{prefix}P1", "p", node, open_n, f"{keeper}_p", 0.42),
-            fet(f"XK{prefix}P2", "p", f"{keeper}_p", node_b, "VPWR", 0.42)]
+    foot = f"{keeper}_k" if cut else "VGND"
+    lines = [*gate(f"XT{prefix}", inp, node, open_n, open_p, pass_n, pass_p),
+             *inverter(f"XI{prefix}", node_b, node, inverter_n, inverter_p),
+             fet(f"XK{prefix}N1", "n", node, open_p, f"{keeper}_n", 0.42),
+             fet(f"XK{prefix}N2", "n", f"{keeper}_n", node_b, foot, 0.42)]
+    if cut:
+        lines.append(fet(f"XK{prefix}N3", "n", foot, cut, "VGND", 0.42))
+    return lines + [fet(f"XK{prefix}P1", "p", node, open_n, f"{keeper}_p", 0.42),
+                    fet(f"XK{prefix}P2", "p", f"{keeper}_p", node_b, "VPWR", 0.42)]
 
 
 # VARIANTS
@@ -88,6 +95,7 @@ class Variant:
                                             # selector from clk_b to "nor" = NOR(CLK, sdc_b) or "late" = !clk_d
     slave_gate: bool = False        # slave clocked through an always-on gate equal to the selector's
     tri_inverter: bool = False      # the gated output inverter's sdc_b from an SDC inverter of its own
+    keeper_cut: bool = False        # the master keeper's pull-down also cut by the slave's true clock
     widths: dict = field(default_factory=dict)
 
     def width(self, key):
@@ -177,9 +185,12 @@ def schematic(variant):
     else:
         raise StudyError(f"{name}: unknown latch clocks '{variant.latch_clocks}'")
 
+    if variant.keeper_cut and variant.latch_clocks != "master":
+        raise StudyError(f"{name}: the keeper cut is for a master whose true clock moves alone")
     lines += ["* MASTER, OPEN WHILE ITS TRUE CLOCK IS LOW",
               *latch("M", "D", "master", "master_b", complement_clock, true_clock, w("master_pass_n"),
-                     w("master_pass_p"), w("master_n"), w("master_p")),
+                     w("master_pass_p"), w("master_n"), w("master_p"),
+                     cut=slave_clk if variant.keeper_cut else None),
               "* SLAVE, OPEN WHILE CLK IS HIGH",
               *latch("S", "master_b", "slave", "slave_b", slave_clk, slave_clkb, w("slave_pass_n"), w("slave_pass_p"), w("slave_n"),
                      w("slave_p")),
@@ -435,6 +446,12 @@ VARIANTS = [
             "NOR(CLK, sdc_b)", master_complement="nor", widths=DRAWN_CLOCKS),
     Variant("short_path", "slave_gate with a wider master inverter and slave pass nfet",
             master_complement="clk_b", slave_gate=True, tri_inverter=True, widths={**DRAWN_CLOCKS, **SHORT_PATH}),
+    # At SDC = 1 the master's pass nfet opens on clk_b while its keeper's pull-down still holds
+    # on clk_m, a NAND and a selector later. After extraction that fight pulled a driving Q
+    # below half supply in the sdc_gain deck (doc/sdcff.rst).
+    Variant("keeper_cut", "short_path with the master keeper's pull-down also cut by clk_s, so that it lets "
+            "go at the CLK fall", master_complement="clk_b", slave_gate=True, tri_inverter=True,
+            keeper_cut=True, widths={**DRAWN_CLOCKS, **SHORT_PATH}),
 ]
 
 

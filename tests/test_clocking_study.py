@@ -98,10 +98,10 @@ def test_nothing_to_choose_fails():
 
 # SCHEMATIC
 def test_cell_schematic_is_the_chosen_variant():
-    """The hand-written schematic has the devices of the study's short_path variant, up to inner net names."""
+    """The hand-written schematic has the devices of the study's keeper_cut variant, up to inner net names."""
     from pathlib import Path
-    chosen = next(v for v in study.VARIANTS if v.name == "short_path")
-    renamed = {"xna_n": "nand_n", "m_n": "master_n", "m_p": "master_p", "s_n": "slave_n", "s_p": "slave_p"}
+    chosen = next(v for v in study.VARIANTS if v.name == "keeper_cut")
+    renamed = {"xna_n": "nand_n", "m_n": "master_n", "m_p": "master_p", "m_k": "master_k", "s_n": "slave_n", "s_p": "slave_p"}
 
     def devices(text, names):
         found = []

@@ -15,8 +15,9 @@ PERIOD = 4e-9                       # clock-to-Q at ss_n40C_1v62 after extractio
 SETTLE_CYCLES = 3
 SLEW_NS = 0.04                      # CLK and D, 20% to 80%
 SAMPLE_LEAD = 0.1e-9                # Q is read this long before its own clock's rising edge
-# The step must resolve a race of a few ps. On the schematic at tt and SDC = 0,
-# the chain first fails at 170 ps of skew with 10 ps steps and at 169 ps with 2 ps.
+# The step must resolve a race of a few ps. On the schematic of the earlier build of
+# limber_sdcff_1 at tt and SDC = 0, the chain first failed at 170 ps of skew with
+# 10 ps steps and at 169 ps with 2 ps.
 MAX_STEP = 10e-12
 SDC_MODES = ({"SDC": 0}, {"SDC": 1})
 SUPPLY_NETS = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpwr", "VNB": "vgnd"}

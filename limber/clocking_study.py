@@ -455,6 +455,12 @@ VARIANTS = [
 ]
 
 
+# The rule of choose() picks short_path on the schematic. After extraction, short_path's keeper
+# fought D at the falling CLK edge at SDC = 1 and pulled a driving Q below half the supply in
+# the sdc_gain deck, so the cell is built as keeper_cut (doc/sdcff.rst).
+BUILT = "keeper_cut"
+
+
 # TABLE
 def table(result):
     """The study as a reStructuredText list-table, one row a variant."""

@@ -97,10 +97,10 @@ def test_nothing_to_choose_fails():
 
 
 # SCHEMATIC
-def test_cell_schematic_is_the_chosen_variant():
-    """The hand-written schematic has the devices of the study's keeper_cut variant, up to inner net names."""
+def test_cell_schematic_is_the_built_variant():
+    """The hand-written schematic has the devices of the study's built variant, up to inner net names."""
     from pathlib import Path
-    chosen = next(v for v in study.VARIANTS if v.name == "keeper_cut")
+    chosen = next(v for v in study.VARIANTS if v.name == study.BUILT)
     renamed = {"xna_n": "nand_n", "m_n": "master_n", "m_p": "master_p", "m_k": "master_k", "s_n": "slave_n", "s_p": "slave_p"}
 
     def devices(text, names):
@@ -114,3 +114,12 @@ def test_cell_schematic_is_the_chosen_variant():
 
     cell = (Path(__file__).resolve().parents[1] / "cells/limber_sdcff_1.spice").read_text()
     assert devices(study.schematic(chosen), renamed) == devices(cell, {})
+
+
+def test_built_variant_keeps_the_chain_in_the_recorded_study():
+    """The built variant is among the safe ones of doc/datasheet/clocking.json (no wrong sample in the chain)."""
+    import json
+    from pathlib import Path
+    recorded = json.loads((Path(__file__).resolve().parents[1] / "doc/datasheet/clocking.json").read_text())
+    assert study.BUILT in recorded["variants"]
+    assert study.BUILT in recorded["choice"]["safe"]

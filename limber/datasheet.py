@@ -367,8 +367,9 @@ def render_sdc(figures):
              "selector on the slave's clock, and a tri-state inverter beside the output inverter that is on at",
              "SDC = 1. Only the master's pass pfet and keeper nfet take the selected clock. The slave, the master's",
              "pass nfet and keeper pfet stay on CLK and clk_b, so at SDC = 1 the master closes about one gate",
-             "delay after the slave opens. This differs on purpose from Fig. 3 of the reference paper, where both",
-             "latches move (see doc/sdcff.rst).", "",
+             "delay after the slave opens. This differs on purpose from Fig. 3 of the reference paper, where one",
+             "phase of each latch moves, and from the first build of this cell, where both latches moved (see",
+             "doc/sdcff.rst).", "",
              "The rows follow Table I of the paper, measured as in the section above (CLK and D slews of",
              f"{CLOCK_SLEW * 1e3:g} ps, {sdc_figures['load_pf'] * 1e3:.2f} fF on Q). {SDC_BASE} is the paper's",
              "conventional flip-flop.", ""]
@@ -430,7 +431,10 @@ def render_clocking(path=CLOCKING):
              f"Seven clockings were run on the schematic before layout, from ``{study['run']}``. The chain is",
              "the sdc_shift bench at 50 ps of skew in both modes at six corner and temperature points, the SDC = 0",
              f"columns are against {SDC_BASE} on the same trials, and the ratios come from the sdc_gain bench.",
-             f"The {choice['variant'].replace('_', ' ')} variant was built: {choice['reason']}.", ""]
+             f"The rule picks the {choice['variant'].replace('_', ' ')} variant ({choice['reason']}). The cell",
+             f"is built as the {clocking_study.BUILT.replace('_', ' ')} variant, because after extraction the",
+             "keeper of the first pulled a driving Q below half the supply at the falling CLK edge at SDC = 1",
+             "(doc/sdcff.rst).", ""]
     lines += clocking_study.table(study)
     return lines
 

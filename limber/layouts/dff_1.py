@@ -240,14 +240,20 @@ class Latches(NamedTuple):
     clkb_slave_n: int
     s_contact: int                  # slave inverter's contact, whose poly may run on to the right
     first_end: int                  # right end of the latch diffusion
+    keeper_cut: int | None = None   # contact of the master keeper's cut gate, if drawn
 
 
-def latches(cell, origin=ORIGIN, p_drop=None, master_inverter=(W_SMALL, W_PMASTER), slave_pass_n=W_SMALL):
+def latches(cell, origin=ORIGIN, p_drop=None, master_inverter=(W_SMALL, W_PMASTER), slave_pass_n=W_SMALL,
+            keeper_cut=False):
     """Master, slave and slave inverter on one diffusion from the D wall to the SB wall.
 
     origin is the x of the master's first n gate. The clock and complement contacts are
     left for the caller to join. p_drop goes to the master's crossed pair. The master
     inverter's nfet and pfet and the slave pass gate's nfet may be drawn wider.
+
+    keeper_cut draws a third nfet at the foot of the master keeper's pull-down, between its
+    master_b gate and the rail strip, with a contact of its own in the contact row (li along x)
+    for the caller to join.
     """
     def at(x):
         return origin + x
@@ -266,10 +272,23 @@ def latches(cell, origin=ORIGIN, p_drop=None, master_inverter=(W_SMALL, W_PMASTE
     mb_contact = clk_master_n + 2 * pad + r.POLY_SPACE
     column(cell, x_mb)
     gate_contact(cell, mb_contact)
-    master_rail = rail_strip(cell, x_mb + GATE, x_mb + GATE + rail)
+    cut_contact = None
+    rail_left = x_mb + GATE
+    if keeper_cut:
+        # The cut gate stands where the rail strip would, its contact a contact pitch past the
+        # master_b contact, and the rail strip moves right of it. The p row runs on ungated.
+        cut_contact = mb_contact + 2 * pad + r.POLY_SPACE
+        x_k = rail_left + rail
+        top = nfet(cell, x_k, top_cap=False)
+        cell.rect("poly", x_k, top, x_k + GATE, CONTACT_Y)
+        gate_contact(cell, cut_contact, along_x=True)
+        rail_left = x_k + GATE
+        # Both contacts beside it carry li along x, so the pitch grows by what li.3 needs over poly.3.
+        rail += 2 * r.LI_ENCLOSURE_END + r.LI_SPACE - 2 * r.LICON_POLY_ENCLOSURE - r.POLY_SPACE
+    master_rail = rail_strip(cell, rail_left, rail_left + rail)
 
-    x_m = x_mb + GATE + rail
-    m_contact = mb_contact + 2 * pad + r.POLY_SPACE
+    x_m = rail_left + rail
+    m_contact = x_m + pad
     column(cell, x_m, nw=master_inverter[0], pw=master_inverter[1])
     gate_contact(cell, m_contact, along_x=True)
 
@@ -328,7 +347,7 @@ def latches(cell, origin=ORIGIN, p_drop=None, master_inverter=(W_SMALL, W_PMASTE
     li_column(cell, sb_contact, CONTACT_Y, UPPER_CHANNEL[1])
     li_run(cell, sb_contact - li, sb_li + r.LICON, UPPER_CHANNEL)
     return Latches(d_li, clk_master_p, clk_master_n, clk_slave_n, clkb_master, clkb_slave_p,
-                   clkb_slave_n, s_contact, first_end)
+                   clkb_slave_n, s_contact, first_end, cut_contact)
 
 
 # CELL

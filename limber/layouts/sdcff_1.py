@@ -10,7 +10,7 @@ from .dff_1 import (CLK_TRACK, CLKB_TRACK, CONTACT_Y, GATE, MCON_PAD, N_RAIL_CUT
                     pfet, rail_strip, wall)
 
 NAME = "limber_sdcff_1"
-SITES = 36
+SITES = 37
 
 W_SELECT_N = 520                    # selector, slave clock gate, clock inverter
 W_SELECT_P = 720
@@ -87,7 +87,7 @@ def build():
     half_gate = GATE // 2
 
     # LATCHES
-    latch = latches(cell, ORIGIN, master_inverter=W_MASTER, slave_pass_n=W_SLAVE_PASS)
+    latch = latches(cell, ORIGIN, master_inverter=W_MASTER, slave_pass_n=W_SLAVE_PASS, keeper_cut=True)
 
     # MASTER CLOCK AT THE LEFT END
     # clk_m arrives on met2 and drops to the clock track, which reaches the master's two clk_m
@@ -106,9 +106,13 @@ def build():
         li_column(cell, x, CONTACT_Y, high)
         bus_tap(cell, x, CLKB_TRACK)
 
-    # SLAVE CLOCK TAP
+    # SLAVE CLOCK TAPS
+    # The keeper cut's contact takes clk_s through an mcon on its own li and a met1 drop to
+    # the clock track, past the master's clk_m tap.
     li_column(cell, latch.clk_slave_n, CLK_TRACK - r.MCON // 2, CONTACT_Y)
     bus_tap(cell, latch.clk_slave_n, CLK_TRACK)
+    bus_tap(cell, latch.keeper_cut, CONTACT_Y)
+    cell.rect("metal1", latch.keeper_cut - MCON_PAD, CLK_TRACK, latch.keeper_cut + MCON_PAD, CONTACT_Y)
 
     # OUTPUT AND GATED OUTPUT INVERTERS
     # The gated inverter is narrower than the output inverter, so its slave gate keeps the wide
@@ -322,7 +326,7 @@ def build():
     # leaves that track free for SDC between the two SDC inverters.
     w_tap = w_cut + LI_HALF
     bus_tap(cell, w_tap, CLK_TRACK)
-    bus(cell, latch.clk_slave_n, w_tap, CLK_TRACK)
+    bus(cell, latch.keeper_cut, w_tap, CLK_TRACK)
     drop = x_g2 + half_gate
     via1(cell, drop, CLKB_TRACK)
     bus(cell, latch.clkb_master, drop, CLKB_TRACK)

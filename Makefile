@@ -57,6 +57,7 @@ update-views: views lib
 	cp build/lef/limber_site.lef $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
 	mkdir -p lib && cp build/lib/*.lib lib/
 	$(PYTHON) -m limber.verilog $(TYPICAL_LIB) verilog
+	$(PYTHON) -m limber.verilog $(TYPICAL_LIB) build/verilog
 
 # ROUTED BLOCK
 include block/block.mk

@@ -4,15 +4,15 @@ CI budget
 CI must end within 60 minutes on a 2-core machine. The table gives the plan's
 budget for each stage beside the wall time we measured for it.
 
-Each stage below was run under ``taskset -c 0,1`` (or ``2,3``) so that it had 2
-of the machine's 8 cores, at commit ``fcafd92`` (limber_dly4_1 and
-limber_sdcff_1 added, KLU in every deck).
+Each stage below was run under ``taskset`` so that it had 2 of the machine's 8
+cores, with other runs on the other cores at the same time.
 
-The whole of ``.ci/run`` took 29 min 52 s on a clean clone of main at
-``b49ce96`` with an empty ``HOME``, under ``taskset -c 2,3``. A second clean
-clone (``435ddd7``) ran at the same time on cores 0 and 1 and took as long.
-Its log gives pytest 98 s, and with the signoff time above that leaves about
-11 minutes for the build, most of it characterisation.
+The whole of ``.ci/run`` took 36 min 36 s on a clean clone of main at
+``3baad3b`` (the first rebuild of limber_sdcff_1 for issue 16, before its
+keeper cut) with an empty ``HOME``, under ``taskset -c 0,1``. Its log gives
+characterisation 697 s, pytest 205 s and ``signoff run signoff/limber.toml``
+about 22 minutes. The rows below were measured again on the cell with the
+keeper cut.
 
 .. list-table::
    :header-rows: 1
@@ -23,20 +23,21 @@ Its log gives pytest 98 s, and with the signoff time above that leaves about
      - What ran
    * - characterisation of the CI pair
      - 15 min
-     - 573 s
-     - ``taskset -c 0,1 python3 -m limber.char --jobs 2``, six cells at two
-       corners (table below)
+     - 735 s
+     - ``taskset -c 0,1 python3 -m limber.char --jobs 2`` on a clone at
+       ``6463dbe``, six cells at two corners (table below)
    * - block synthesis, place and route, GDS
      - 5 min
      - 12 s
      - ``make block``: 17 limber_inv_1, 4 limber_dff_1, 4 limber_dly4_1,
-       4 limber_sdcff_1, 6 taps and 247 fillers
+       4 limber_sdcff_1, 6 taps and the fillers (at ``b49ce96``; not timed again)
    * - signoff on the library, with faults
      - 20 min
-     - 992 s
-     - ``taskset -c 2,3 signoff run signoff/limber.toml``: logic 144 s, arcs
-       572 s, spec 662 s (sdc_toggle and sdc_gain at two corners and three
-       temperatures), faults 327 s (four patches); the checks overlap
+     - 1,191 s
+     - ``taskset -c 2,3 signoff run signoff/limber.toml`` at ``6463dbe``'s
+       sources: logic 172 s, arcs 630 s, spec 912 s (sdc_toggle, sdc_gain and
+       sdc_shift at two corners and three temperatures), faults 277 s (four
+       patches); the checks overlap
 
 Characterisation
 ----------------
@@ -51,27 +52,41 @@ Characterisation
    * - limber_sdcff_1
      - tt_025C_1v80
      - 770
-     - 439.8
+     - 617.7
    * - limber_sdcff_1
      - ss_n40C_1v62
      - 770
-     - 438.6
+     - 602.3
    * - limber_dff_1
      - tt_025C_1v80
      - 318
-     - 105.7
+     - 95.7
    * - limber_dff_1
      - ss_n40C_1v62
      - 318
-     - 107.6
+     - 98.2
    * - limber_dly4_1
      - tt_025C_1v80
      - 52
-     - 18.2
+     - 20.2
+   * - limber_dly4_1
+     - ss_n40C_1v62
+     - 52
+     - 17.4
    * - limber_inv_1
      - tt_025C_1v80
      - 52
-     - 6.9
+     - 6.1
+   * - limber_inv_1
+     - ss_n40C_1v62
+     - 52
+     - 6.2
+
+The two limber_sdcff_1 corners run side by side on the two workers, so the
+stage takes about as long as the slower of them plus the small cells. The
+sdc_shift bench added for issue 16 runs three extracted cells for 12 cycles
+in both modes at six points, and with it the spec check took 912 s of the
+signoff run's 1,191 s.
 
 Magic's RC extraction gives limber_sdcff_1 about 650 nodes, and in ngspice's
 default sparse solver the matrix factorisation took most of each time step. With
@@ -82,10 +97,11 @@ Before, limber_sdcff_1 took 1,066 CPU-s a corner and limber_dff_1 175 CPU-s, and
 no Liberty figure moved by more than 0.02% between the two solvers.
 
 A flip-flop with a mode pin runs each table and search once a mode, so
-limber_sdcff_1 costs about four times limber_dff_1. With limber_dffrs_1,
-limber_tdiv_1, limber_dff_2 and limber_sdcff_2 at these rates the flip-flops
-would take about 17 minutes on 2 cores, past the 15-minute line of this stage
-(``library:review:2`` in ``signoff/pending``).
+limber_sdcff_1 costs about six times limber_dff_1. With limber_dffrs_1,
+limber_tdiv_1 and limber_dff_2 at limber_dff_1's rate and limber_sdcff_2 at
+limber_sdcff_1's, the CI pair would take about 3,270 CPU-s, some 27 minutes on
+2 cores, past the 15-minute line of this stage (``library:review:2`` in
+``signoff/pending``).
 
 The sdc_gain bench holds five extracted cells and runs 44 transients a corner
 and temperature (100 s at tt), and signoff runs it eight times. The toggle

@@ -162,8 +162,9 @@ pulse that peaks at a quarter of the swing to one 0.8 ns longer than its ramp.
 In a cell with mode pins the failing end of each setup search moves out by
 how much later that mode's clock-to-Q is than the fastest mode's, at the same
 CLK slew and the constraint load, and the worse Q edge. Those ends run in the
-round after the tables. On the extracted limber_sdcff_1 at tt, D falling still
-reached Q at SDC = 1 when it moved 167 ps after the CLK edge, the plain
+round after the tables. They were added for the earlier build of
+limber_sdcff_1 (both latches on the selected clock), in which at tt D falling
+still reached Q at SDC = 1 when it moved 167 ps after the CLK edge, the plain
 failing end.
 Clock-to-Q, constraint and power trials use a time step of at most 10 ps. On
 sky130_fd_sc_hd__dfxtp_1 at tt this moved clock-to-Q by 0.1 ps against a 1 ps
@@ -179,8 +180,10 @@ Mode pins
 ---------
 
 limber_sdcff_1 has one mode pin, SDC. At SDC = 0 its latches are clocked by
-CLK, and at SDC = 1 by CLK delayed through two inverters (clk_d), which runs
-freely. At SDC = 1 a tri-state inverter also drives Q. Its entry in
+CLK and its complement, as in limber_dff_1. At SDC = 1 the master's true clock
+is ``clk_d`` = NAND(``clk_b``, SDC) in place of CLK, so the master shuts a
+short window after the slave opens, and a gated output inverter also drives Q
+(doc/sdcff.rst). Its entry in
 ``cells.toml`` names the conditions, ``conditions = ["!SDC", "SDC"]``, and
 ``describe.py`` rejects the description unless:
 
@@ -202,9 +205,10 @@ SDC pulse with D and Q at 0 and CLK held low, then high (``internal_power``
 SDC setup and hold
 ~~~~~~~~~~~~~~~~~~
 
-The selector's two inputs differ only for a few gate delays after each CLK
-edge, so we look for a window around the rising edge in which SDC must not
-move. Each trial loads Q with the old level, settles D at the new level 0.8 ns
+An SDC change moves the master's true clock between CLK and ``clk_d``, which
+differ while CLK is low (``clk_d`` rests high at SDC = 0) and for the NAND's
+delay after each CLK edge, so we look for a window around the rising edge in
+which SDC must not move. Each trial loads Q with the old level, settles D at the new level 0.8 ns
 before the CLK edge and holds it, keeps CLK high after the edge and moves SDC
 once. A trial passes when Q ends at D without crossing 50% a second time and
 clock-to-Q is at most 10% above the slower mode's.
@@ -238,10 +242,11 @@ A scan that fails at either end stops the run, because the window is wider
 than the scan. An edge that never fails gets no constraint, and its scan stays
 in the JSON under ``mode_pin``.
 
-On the extracted netlist neither SDC edge left a window at either corner.
-SDC rising after the clock keeps the SDC = 0 capture and adds the second
-driver, which only hastens Q. SDC falling after the clock turns off that
-driver while Q moves. Its worst points were:
+On the extracted netlist neither SDC edge left a window at either corner
+(the ``make update-views`` run that wrote the Liberty committed at
+``6463dbe``). SDC rising after the clock adds the gated output inverter, which
+only hastens Q. SDC falling after the clock turns it off while Q moves. The
+worst point of each corner was:
 
 .. list-table::
    :header-rows: 1
@@ -253,48 +258,43 @@ driver while Q moves. Its worst points were:
      - Worst in scan (ps)
      - Limit (ps)
    * - tt_025C_1v80
-     - fall, 300 ps after CLK
+     - fall, 80 ps before CLK
      - fall
-     - 556.1
-     - 578.0
-     - 611.7
+     - 298.1
+     - 301.1
+     - 327.9
    * - ss_n40C_1v62
-     - fall, 300 ps after CLK
+     - fall, 180 ps before CLK
      - fall
-     - 986.6
-     - 917.7
-     - 1085.2
+     - 498.4
+     - 503.6
+     - 548.2
 
 What the scan does not cover:
 
-- D is held. On the schematic we also tried D leaving the captured level at
-  the later of the two modes' D hold (the SDC = 1 hold, 94 ps for D falling at
-  tt). SDC falling after the clock then failed up to the end of the scan (Q
-  falling at tt, both Q edges at ss), and at tt Q ended wrong for SDC 40 to
-  120 ps after the clock. At that hold D alone already pushes clock-to-Q out
-  by up to 10%, which leaves the SDC edge no margin, so that form was dropped.
-  A probe of the trial with SDC falling 80 ps after CLK showed clk_s, which the
-  0.42 um selector drives, at about 0.9 V 110 ps after the CLK edge, so the
-  master was still open when D left.
-- SDC rising just after the falling CLK edge, where the latch clock rises
-  again while CLK is low (row 1 of the design review), is no setup or hold to
-  the rising edge and is left to the sdc_toggle bench.
+- D is held. On the schematic of the earlier build we also tried D leaving
+  the captured level at the later of the two modes' D hold. At that hold D
+  alone already pushes clock-to-Q out by up to 10%, which leaves the SDC edge
+  no margin, so that form was dropped. It was not run on this build.
+- SDC changes while CLK is low, where the master's true clock moves between
+  CLK and ``clk_d`` while the master is open (row 1 of the design review), are
+  no setup or hold to the rising edge and are left to the sdc_toggle bench.
 
-signoff's logic, liberty and arcs checks on limber_sdcff_1 alone passed at
-both corners with these figures. The liberty check finds no missing arc, so
-an SDC pin without a constraint is accepted.
+signoff's logic, liberty and arcs checks passed on limber_sdcff_1 at both
+corners with this Liberty (doc/sdcff.rst names the run). The liberty check
+finds no missing arc, so an SDC pin without a constraint is accepted.
 
 Cost
 ~~~~
 
-A corner of limber_sdcff_1 runs 770 trials in 12 rounds. On the extracted
-netlist it took 1,066 CPU-s at tt and 1,081 CPU-s at ss, against 190 and 200
-CPU-s on the schematic. Round 0 holds 338 trials and took about 465 s, each
-bisection round about 55 s for 40 trials. The scan is 124 of the round 0
-trials. Both modes double the trials of limber_dff_1, and an extracted trial
-of limber_sdcff_1 costs about 1.4 CPU-s against 0.55 CPU-s for limber_dff_1,
-so the two corners alone take about 18 minutes on 2 cores, past the 15-minute
-line of the budget note.
+A corner of limber_sdcff_1 runs 770 trials in 12 rounds, and the scan is 124
+of the 338 trials of round 0. In the ``make update-views`` run that wrote the
+Liberty committed at ``6463dbe`` (8 workers on 8 cores, KLU in every deck) the
+extracted cell took 532 CPU-s at tt and 535 CPU-s at ss, against 104 and
+105 CPU-s for limber_dff_1's 318 trials. Both modes double the trials of
+limber_dff_1, and an extracted trial of limber_sdcff_1 costs about 0.69 CPU-s
+against 0.33 CPU-s for limber_dff_1, because its netlist is larger. The CI
+budget note gives the time on 2 cores.
 
 Setup two ways
 --------------

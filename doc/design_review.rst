@@ -7,12 +7,16 @@ reviewed before any design work, against the specification alone. Each finding w
 worked as a concrete case, by reading the plan and by small ngspice runs on the
 kit's models at schematic level without extraction, and the numbers below come from
 those runs. Rows 13 to 15 were found on a second reading of the plan, and nothing
-was simulated for them.
+was simulated for them. Rows 16 to 19 come from a second review of the
+controllable flip-flop's clocking, after its first build missed both SDC gain
+rows: five clocking variants were run on the schematic at both corners of the
+CI pair, and the plan was changed again.
 
 The plan was fixed as each row says. Where the part is not built yet, the fix is a
 rule that the part must follow when it is built. A row reads "open" until its test
-or run exists in the project. Rows 1, 10, 11, 12 and 13 are covered by tests and runs that exist now.
-Rows 2 and 5 are covered in part, and the rest of their coverage is still open.
+or run exists in the project. Rows 1, 10, 11, 12, 13 and 19 are covered by tests and runs that exist now.
+Rows 2, 5, 16 and 17 are covered in part, and the rest of their coverage is
+still open.
 
 .. list-table::
    :header-rows: 1
@@ -35,13 +39,16 @@ Rows 2 and 5 are covered in part, and the rest of their coverage is still open.
        runs freely, or SDC is latched while CLK is high and Clk_d =
        NAND(Clk_b, latched SDC) rests high. A window that remains becomes a setup
        or hold constraint on SDC, which never excuses a corrupted Q (row 13).
-     - limber_sdcff_1 keeps clk_d running. The sdc_toggle spec row (D = !Q, both
-       SDC directions, both CI corners, each at -40, 25 and 125 C) and signoff's
-       logic check run in CI. ``tests/test_sdc_benches.py`` applies
-       ``tests/faults/selector_static.patch`` (clk_d held high at SDC = 0, SDC
-       still switching the selector) to a copy of the schematic and expects the
-       bench to count corrupted samples, and it does. The two guards were compared
-       on the schematic by ``python3 -m limber.selector_study`` (datasheet).
+     - limber_sdcff_1 takes the second option without the SDC latch (row 16):
+       ``clk_d`` = NAND(``clk_b``, SDC) rests high, and only the master's true
+       clock is selected, so no SDC change pulls it low while CLK is high. The
+       sdc_toggle spec row (D = !Q, both SDC directions, both CI corners, each
+       at -40, 25 and 125 C) and signoff's logic check run in CI.
+       ``tests/test_sdc_benches.py`` applies ``tests/faults/clk_d_rests_low.patch``
+       (a NOR, so that ``clk_d`` rests low at SDC = 0) to a copy of the
+       schematic and expects the bench to count corrupted samples. It counted
+       none, because the master's pass nfet stays on ``clk_b``, so that case is
+       a listed miss (``library:miss:clk_d_rests_low``, doc/sdcff.rst).
    * - 2
      - blocking
      - Many copies in one deck did not make characterisation cheap. 50 flip-flop
@@ -100,12 +107,12 @@ Rows 2 and 5 are covered in part, and the rest of their coverage is still open.
      - Both phases are made from the selected clock. This is a deliberate
        difference from Fig. 3, and the datasheet states it. sdc_gain reports both
        data edges and binds the worse one.
-     - In part. Both phases are made from the selected clock, and the sdc_gain
-       spec rows run at both CI corners and three temperatures. They are not met:
-       on the schematic (``signoff sim signoff/limber.toml sdc_gain --schematic``)
-       the D-to-Q ratio came to 0.96 to 1.03 and the clock-to-Q ratio to 1.36
-       to 1.47, so the rows stand in ``signoff/pending`` (doc/sdcff.rst). Open:
-       the block's minimum periods under SDC = 0 and SDC = 1.
+     - In part. This fix was replaced by row 16, whose first build (both
+       phases from the selected clock) is the "both latches" variant of the
+       clocking study in doc/sdcff.rst. The sdc_gain spec rows report both D
+       edges and bind the worse at both CI corners and three temperatures, and
+       they stand in ``signoff/pending`` with the measured values. Open: the
+       block's minimum periods under SDC = 0 and SDC = 1.
    * - 6
      - major
      - Letting the slower half of the 27-point grid detect put the threshold on
@@ -160,8 +167,8 @@ Rows 2 and 5 are covered in part, and the rest of their coverage is still open.
        CLK edge in 20 ps steps and bisects each side of any failing run, and a
        search whose ends do not bracket a change raises
        (``tests/test_sequential.py``, ``tests/test_sdc_constraints.py``). On
-       limber_sdcff_1 the scan found no window at either corner, so the Liberty
-       has no SDC constraint. ``tests/test_sdc_crosscheck.py`` repeats the scan
+       limber_sdcff_1 as rebuilt for row 16 the scan found no window at either
+       corner, so the Liberty has no SDC constraint. ``tests/test_sdc_crosscheck.py`` repeats the scan
        point nearest its limit (SDC falling 0.3 ns after CLK, Q falling, tt) in a
        deck of its own and holds it to the characteriser's value within 1%.
    * - 11
@@ -244,3 +251,70 @@ Rows 2 and 5 are covered in part, and the rest of their coverage is still open.
      - Open. Planned: the detector bench reporting both edge delays and the low
        time, and judge tests in which the two edges fall on opposite sides of a
        bound.
+   * - 16
+     - blocking
+     - With both latches on the selected clock (the fix of row 5), SDC = 1 only
+       shifted the whole flip-flop in time: after extraction the D-to-Q ratio was
+       1.02 to 1.12 and the clock-to-Q ratio 1.51 to 1.61, against 0.9 and 1.0.
+       The master alone on the selected clock, with Clk_d = NAND(Clk_b, SDC) and
+       a master clock inverter, gave 0.92 to 0.99 and 1.20 to 1.22 on the
+       schematic, but a window of three gate delays, and at SDC = 0 it took a
+       late-rising D 75 ps after the edge at ss.
+     - Only the master moves with SDC. Clk_d is a NAND of Clk_b and SDC resting
+       high, with no SDC latch. The window is held well short of the least
+       clock-to-Q, and the two latch clocks are matched at SDC = 0.
+       limber_dffrs_1 is built the same way with a fixed Clk_d.
+     - In part. ``make clocking-study`` (``python3 -m limber.clocking_study``)
+       ran eight variants on the schematic at both CI corners, the last at
+       ``b7344b6``, and limber_sdcff_1 is rebuilt on the master's true clock
+       alone on the selector, its complement on ``clk_b`` and the slave through
+       an always-on gate equal to the selector. After extraction the keeper of
+       the rule's choice fought D at the falling CLK edge at SDC = 1, so the
+       built cell adds a third keeper nfet on ``clk_s``
+       (``tests/test_d_pull.py``, doc/sdcff.rst). The sdc_gain, sdc_shift_skew and sdc_toggle spec rows
+       run in CI, and the planted ``clk_d`` resting low is a listed miss
+       (row 1). Open: limber_dffrs_1 (not built).
+   * - 17
+     - blocking
+     - A window of two or three gate delays raced: a chain of three flip-flops,
+       each Q wired straight to the next D and each later stage clocked later,
+       took a wrong bit at 50 ps of skew at tt (the two-inverter limber_dffrs_1
+       and the master-only limber_sdcff_1 at SDC = 1), and limber_dffrs_1 at
+       35 ps at ff_n40C_1v98.
+     - The window is held to about one gate delay. sdc_shift_skew and
+       dffrs_shift_skew require no wrong sample in such a chain at 50 ps of
+       skew, at both CI corners and three temperatures, limber_sdcff_1 in both
+       modes, and the corner grid reports the fast corner.
+     - In part. The sdc_shift bench (``benches/sdc_shift.py``) runs the
+       sdc_shift_skew row in CI, and ``python3 -m limber.shift`` runs it at
+       ff_n40C_1v98 (doc/sdcff.rst). The clocking study ran the chain on every
+       variant, and two of the eight failed it. ``tests/test_shift.py`` tests
+       the judge. Open: dffrs_shift_skew (limber_dffrs_1 not built) and the
+       block's hold checks (block not built).
+   * - 18
+     - blocking
+     - The OpenSTA run with SDC free (the fix of row 14) enabled every
+       conditional arc it could not evaluate, so it paired the SDC = 0
+       clock-to-Q with the SDC = 1 hold and reported -25 ps of hold slack on a
+       path that can not occur, while the case-analysis runs gated nothing.
+     - Data-path setup and hold are judged in the two case-analysis runs at the
+       detector's period, and those gate CI. The run with SDC free judges only
+       the checks that end on SDC pins and the synchroniser, and says so in
+       words if the Liberty has no SDC constraint.
+     - Open. Planned: the block_sdc_timing row with a planted late-SDC case and
+       a planted SDC = 1 hold violation (block not built).
+   * - 19
+     - major
+     - The plan named the gated output inverter's drive as the lever for the
+       falling-D ratio. Three times its width gave a D-to-Q ratio of 0.90 at tt
+       and 0.95 at ss, with the clock-to-Q ratio rising to 1.04 and 1.03,
+       because it loads the slave and Q in both modes.
+     - The transparent path (master pass gate, master inverter, slave pass
+       gate) is shortened instead, the gated inverter stays at the size where
+       clock-to-Q does not rise with SDC, and an unmet ratio stays pending with
+       the measured value.
+     - The clocking study's "short path" variant widens the master inverter to
+       0.52/0.72 and the slave pass nfet to 0.52 um, and the cell is built on
+       it (with the keeper cut of row 16) and the gated inverter at 0.42/0.42. The falling-D D-to-Q did not
+       gain, and sdc_dq_ratio stands in ``signoff/pending`` with the measured
+       value and the reason (doc/sdcff.rst).

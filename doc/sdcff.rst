@@ -2,9 +2,15 @@ limber_sdcff_1
 ==============
 
 limber_sdcff_1 is the controllable flip-flop of Fig. 3 of "A Design Methodology
-using Flip-Flops Controlled by PVT Variation Detection". It is limber_dff_1 with
-three blocks added, all switched by SDC and by its complement ``sdc_b`` from one
-inverter in the cell.
+using Flip-Flops Controlled by PVT Variation Detection", built on the latches
+of limber_dff_1. With SDC = 1 the master closes a short window after the slave
+opens, so rising data that arrives in that window still reaches Q, and a
+gated output inverter beside the output inverter adds drive. With SDC = 0 the
+cell works as limber_dff_1 does. This page gives the circuit, the schematic
+study that chose its clocking, and the figures of the extracted cell.
+
+Circuit
+-------
 
 .. list-table::
    :header-rows: 1
@@ -13,24 +19,121 @@ inverter in the cell.
      - Devices (nfet/pfet width, um)
      - SDC = 0
      - SDC = 1
-   * - clock delay, CLK to ``clk_e`` to ``clk_d``
-     - two inverters, 0.42/0.63 and 0.52/0.72
-     - runs, not selected
-     - runs, selected
-   * - selector onto ``clk_s``
-     - two transmission gates, 0.42/0.42
+   * - SDC complement ``sdc_b``
+     - inverter, 0.42/0.42
+     - high
+     - low
+   * - clock inverter, CLK to ``clk_b``
+     - inverter, 0.52/0.72
+     - runs
+     - runs
+   * - delayed clock ``clk_d`` = NAND(``clk_b``, SDC)
+     - stacked nfets 0.52, parallel pfets 0.42
+     - rests high
+     - CLK delayed by the inverter and the NAND
+   * - selector onto the master's true clock ``clk_m``
+     - two transmission gates, 0.52/0.72
      - passes CLK
      - passes ``clk_d``
-   * - tri-state inverter from ``slave`` to Q
-     - stacks of 0.52 (n) and 0.72 (p), enable devices on Q
-     - off
-     - on, beside the 0.52/0.72 output inverter
+   * - slave clock gate, CLK to ``clk_s``
+     - a transmission gate held on, 0.52/0.72
+     - passes CLK
+     - passes CLK
+   * - master latch
+     - pass gate 0.42/0.42, inverter 0.52/0.72; pass pfet and keeper nfet on
+       ``clk_m``, pass nfet and keeper pfet on ``clk_b``, and a third keeper
+       nfet on ``clk_s`` at the foot of the keeper's pull-down
+     - as limber_dff_1
+     - the ``clk_m`` side shuts late
+   * - slave latch
+     - pass nfet 0.52 and pfet 0.42, inverter 0.42/0.42; pass nfet and
+       keeper pfet on ``clk_s``, pass pfet and keeper nfet on ``clk_b``
+     - as limber_dff_1
+     - as limber_dff_1
+   * - output inverter, and gated output inverter from ``slave`` to Q
+     - 0.52/0.72, and stacks of 0.42/0.42 with an SDC inverter of their own
+       (0.42/0.42, ``sdc_bq``)
+     - gated inverter off
+     - gated inverter on
 
-The latch clock inverter makes ``clk_b`` from ``clk_s``, and both latches are
-clocked by ``clk_s`` and ``clk_b``. Moving both phases differs on purpose from
-Fig. 3, where only one phase moves: there a falling D is still cut off by the
-undelayed phase, so setup barely falls while clock-to-Q rises (design review,
-row 5).
+The schematic is ``cells/limber_sdcff_1.spice`` (39 devices), and
+``test_cell_schematic_is_the_built_variant`` in ``tests/test_clocking_study.py``
+holds it equal to the study's keeper cut variant.
+
+Only the master's true clock moves with SDC. The master's complement clock,
+the slave and the output stage stay on CLK (through ``clk_s``) and ``clk_b``,
+so clock-to-Q does not move with SDC. At SDC = 1 the master's pass pfet and
+keeper nfet follow ``clk_d``, one NAND and one selector delay after
+``clk_b``, and that is the window. The slave clock gate is equal to the
+selector's SDC = 0 side, so at SDC = 0 both latches see CLK through the same
+gate and the master shuts no later, against the slave's opening, than in
+limber_dff_1.
+
+This differs on purpose from Fig. 3 of the paper, where one phase of each latch
+takes the selected clock, and from the plan (Architecture, section
+limber_sdcff_1), which gives the master a clock inverter of its own. That
+inverter makes the window three gate delays, and design review row 17 holds the
+window to about one. Here the master's complement stays on ``clk_b``, which
+also makes the window shut only on the pass pfet: a falling D still passes
+the master's nfet, which shuts with ``clk_b`` as in limber_dff_1, so the
+falling-D setup does not fall (Gain, below).
+
+Master keeper
+~~~~~~~~~~~~~
+
+At SDC = 1 the two halves of the master's clocking move apart at both CLK
+edges, not only at the rising one. When CLK falls, ``clk_b`` rises and opens the
+pass nfet, while ``clk_m`` falls only a NAND and a selector later. With the
+keeper of limber_dff_1, whose pull-down is gated by ``clk_m``, the pull-down
+then still holds the old level of the master while D drives a new one through
+the pass nfet, and D's driver carries that fight. The cell as first rebuilt had
+that keeper. After extraction, in the sdc_gain deck, where one cell's Q drives
+the D pins of four cells that share its CLK, Q fell from 1.80 V to 0.54 V at tt
+in the 200 ps after the falling CLK edge at SDC = 1 (0.90 V is half the supply),
+while the driving cell's own slave did not move. The bench counted that as Q
+taking its new level before the clock edge, and the sdc_gain rows ran to an
+error at tt 25 C and ss -40 C. The same probe with SDC = 0 gave 1.31 V.
+
+The keeper's pull-down now has a third nfet in series, gated by ``clk_s``,
+which falls with CLK. The pull-down lets go when CLK falls, before the pass
+nfet opens, and still holds only while both ``clk_s`` and ``clk_m`` are high,
+so the window at the rising edge is as before. In the same probe, on the
+extracted netlist of the first rebuild with the one device added by hand, Q
+fell no lower than 1.33 V at SDC = 1 (1.25 V at SDC = 0). That probe was a
+scratch deck. ``tests/test_d_pull.py`` keeps the case in
+``tests/cases/limber_sdcff_1_d_pull.sp``: one extracted cell's Q drives the D
+pins of four more at SDC = 1 and tt, and Q must stay above half the supply
+after the falling CLK edge. On the extracted cell at ``6463dbe`` it fell no
+lower than 1.23 V. The test also holds the cut nfet's gate at VPWR in a copy
+of the extracted netlist, which gives the pull-down of limber_dff_1's keeper,
+and requires the deck to catch it; that copy fell to 0.66 V.
+
+SDC changes
+-----------
+
+While CLK is high, ``clk_b`` is low and the NAND holds ``clk_d`` high whatever
+SDC does, so both selector inputs are high and no SDC change can pull
+``clk_m`` low while the slave is open. While CLK is low, a high glitch on
+``clk_m`` can only shut the master's pass pfet for a moment; its pass nfet on
+``clk_b`` stays on, and the slave is shut. The cell needs no SDC latch.
+
+The sdc_toggle spec row counts corrupted samples with D = !Q, SDC rising and
+falling once a cycle at 16 even phases of a 2 ns clock and in 10 ps steps from
+0.3 ns before to 0.3 ns after each CLK edge, at both CI corners and three
+temperatures. The characteriser's SDC scan (0.3 ns either side of each CLK
+edge in 20 ps steps) found no window at either corner, so the Liberty has no
+setup or hold on SDC.
+
+The planted case of the plan makes ``clk_d`` rest low at SDC = 0, a NOR of CLK
+and ``sdc_b`` in place of the NAND (``tests/faults/clk_d_rests_low.patch``, a
+deliberate test bug). An SDC rise while CLK is high then takes ``clk_m`` from
+CLK (high) to ``clk_d`` (low). ``tests/test_sdc_benches.py`` expects the
+sdc_toggle bench to count corrupted samples on the patched copy, and the bench
+counted none at any of the six points. Only the master's pass pfet takes
+``clk_m``; its pass nfet stays shut on ``clk_b`` and the keeper holds the
+master, so the low pulse on ``clk_m`` does not reach Q. The case stays in as a
+listed miss (``library:miss:clk_d_rests_low`` in ``signoff/pending``), marked
+as an expected failure in the test.
 
 Pins
 ----
@@ -49,105 +152,208 @@ Pins
      - data
    * - SDC
      - input
-     - 1 selects the delayed latch clock and the added output drive
+     - 1 delays the master's closing and adds output drive
    * - Q
      - output
      - Q = D at the rising edge of CLK
 
-The Liberty gives every arc that SDC changes twice, with ``when : "!SDC"`` and
-``when : "SDC"`` and the same ``sdf_cond``. The conditions are listed in the
-cell's entry of ``limber/char/cells.toml``, and the characteriser refuses a
-list that misses a state of SDC, repeats one or contradicts itself.
+The Liberty gives every arc and constraint that SDC changes twice, with
+``when : "!SDC"`` and ``when : "SDC"`` and the same ``sdf_cond``. The
+conditions are listed in the cell's entry of ``limber/char/cells.toml``, and
+the characteriser refuses a list that misses a state of SDC, repeats one or
+contradicts itself.
 
-Selector guard
---------------
+Choice of the clocking
+----------------------
 
-The selector passes a glitch onto the latch clock if it switches while its
-two inputs differ. We keep ``clk_d`` running at SDC = 0, so CLK and ``clk_d``
-differ only for the two inverter delays after each CLK edge. The other guard
-of the plan, an SDC latched while CLK is high with ``clk_d`` =
-NAND(``clk_e``, latched SDC) resting high, was run beside it on the schematic
-before layout (``python3 -m limber.selector_study``). Neither corrupted a
-sample of the sdc_toggle bench at the six corner and temperature points, and
-the latched guard saved 1.95 fJ a cycle at SDC = 0 with D still (14.77
-against 16.72 fJ at tt) for eight more devices.
-The datasheet holds the table.
+Seven clockings were run on the schematic before layout, and an eighth after
+it (keeper cut; see Master keeper, above), by ``make clocking-study``
+(``python3 -m limber.clocking_study``, not part of CI), at both corners of the
+CI pair. For each variant it runs the sdc_gain deck, hold
+and setup for each D edge and mode at 0.04 ns slews, the sdc_shift chain at
+50 ps of skew in both modes at three temperatures a corner, the sdc_toggle
+bench at the same six points, and the energy a cycle with the energy that the
+CLK pin takes from its driver. The table below is
+``doc/datasheet/clocking.rst``, written by the study from
+``doc/datasheet/clocking.json`` (``python3 -m limber.clocking_study`` at ``b7344b6``).
 
-The sdc_toggle bench counts corrupted samples with D = !Q, SDC rising and
-falling once a cycle at 16 even phases of a 2 ns clock and in 10 ps steps from
-0.3 ns before to 0.3 ns after each CLK edge (276 changes a run). A patched copy
-(``tests/faults/selector_static.patch``) holds ``clk_d`` high at SDC = 0 while
-SDC still switches the selector, and ``tests/test_sdc_benches.py`` expects the
-bench to count corrupted samples on it.
+.. include:: datasheet/clocking.rst
+
+The choice is made in the order that issue 16 gives: no wrong sample in the
+chain, then at SDC = 0 a hold no later than limber_dff_1's plus 20 ps and a
+clock-to-Q at most 1.2 times limber_dff_1's on each edge, then the best
+worse-edge D-to-Q ratio among the variants whose clock-to-Q does not rise with
+SDC. ``choose()`` in the study module makes it, and
+``tests/test_clocking_study.py`` tests it.
+
+- **both latches**, the cell as first built, keeps the chain but is a time
+  shift of the whole flip-flop at SDC = 1 (clock-to-Q ratio 1.38 to 1.47) and
+  is 1.6 to 1.7 times slower than limber_dff_1 at SDC = 0.
+- **master nand**, the plan's master-only clock with its own inverter (design
+  review row 16), has a window of three gate delays. The chain took 18 wrong
+  samples at tt, and the toggle bench counted corruptions at four of the six
+  points.
+- **one gate** drops the master clock inverter, so the window is the NAND and
+  the selector. It keeps the chain, but at SDC = 0 the master's clock runs
+  through the selector and the slave's does not, and hold rises 23 ps (tt) and
+  39 ps (ss) over limber_dff_1.
+- **slave gate** clocks the slave through an always-on gate equal to the
+  selector, which matches the hold (+3 and +4 ps), but clock-to-Q at SDC = 0 is
+  1.25 and 1.26 times limber_dff_1's.
+- **each phase late** and **each phase nor** give the master's complement a
+  selector of its own, so that a falling D also sees the window. The first
+  fails the chain (18 wrong samples at tt, 6 at ss) and the toggle bench; the
+  second keeps both but holds 43 and 59 ps later than limber_dff_1 at SDC = 0.
+- **short path** is slave gate with the master inverter at 0.52/0.72 and the
+  slave pass nfet at 0.52, the drawable part of the shorter transparent path
+  (design review row 19). It is the one variant that meets both SDC = 0 limits
+  (hold +2 and +7 ps, clock-to-Q 1.17 and 1.16 times).
+- **keeper cut** is short path with the master keeper's third nfet on
+  ``clk_s`` (Master keeper, above). It keeps the chain and the toggle bench,
+  but the weaker pull-down and the extra load on ``clk_s`` cost it both
+  SDC = 0 limits: hold +35 and +42 ps, clock-to-Q 1.21 and 1.23 times.
+
+No variant kept clock-to-Q from rising with SDC, so the rule fell back to the
+least clock-to-Q ratio among the matched variants, and short path was the only
+one. It was drawn and extracted, and then failed the sdc_gain deck (Master
+keeper, above), so the cell is built as keeper cut, the one change tried that
+removes that fight; ``BUILT`` in the study module names it, with the reason.
+The built cell therefore misses both SDC = 0 limits on the schematic. Those
+limits come from issue 16's rule for the choice and are no rows of the
+specification; the after-extraction ratio of clock-to-Q stands in
+``signoff/pending`` (Layout, below).
+
+The built variant's D-to-Q ratio on the schematic is 1.02 (tt) and 1.00 (ss).
+Rising D gains (least D-to-Q 301 to 190 ps at tt), but falling D does not (240
+and 244 ps): the falling-D setup is the same 65 ps in both modes, because the
+master's pass nfet shuts with ``clk_b``. The variants that move the complement
+too either race in the chain or miss the SDC = 0 hold.
+
+The study counts the CLK pin's energy. At SDC = 0 the CLK pin drives both
+latch clocks through the selector and the slave clock gate, so in the built
+variant it takes 23.7 fJ a cycle at tt with D still, against 10.0 fJ for
+limber_dff_1; at SDC = 1 the selector takes ``clk_m`` from ``clk_d`` and the
+CLK pin takes 16.1 fJ.
 
 Gain
 ----
 
-With both phases delayed, setup falls and clock-to-Q rises by about the clock
-delay, so the least D-to-Q can only gain from the added output drive and from
-the sharper latch clock that the two inverters make out of a slow CLK ramp.
-The specification loads Q with four cell D inputs that share CLK, and their
-masters are closed by the time Q moves, so the load is a few fF. At that load
-the tri-state's gates on ``slave`` cost more than its drive returns. Schematic
-runs of the sdc_gain deck as it stood before layout (``limber.sdc.gain_deck``
-with 12 search steps and a 10 ps time step, CLK and D slews of 0.15 ns from 20%
-to 80%, tt 25 C) on variants that were not kept, all with a
-clock delay of 0.63/0.94 and 1.26/1.89 um inverters and 0.84 um selector gates,
-gave these figures.
+The sdc_gain spec rows run the sdc_gain bench (``benches/sdc_gain.py``) on the
+extracted cell, with Q loaded by the D pins of four more cells that share its
+CLK, at both CI corners and three temperatures. ``signoff run
+signoff/limber.toml`` at ``6463dbe``'s sources gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - Tri-state stacks (n/p, um)
-     - Least D-to-Q, D rising, SDC = 0 (ps)
-     - D-to-Q ratio
-     - Clock-to-Q ratio
-   * - 0.42/0.42
-     - 304.8
-     - 0.930
-     - 1.385
-   * - 1.04/1.44
-     - 333.4
-     - 0.936
-     - 1.323
-   * - 3.12/4.32
-     - 414.2
-     - 0.882
-     - 1.186
+   * - Point
+     - D-to-Q ratio (at most 0.9)
+     - Clock-to-Q ratio (at most 1.0)
+   * - tt_025C_1v80, -40 C
+     - 0.976
+     - 0.983
+   * - tt_025C_1v80, 25 C
+     - 0.961
+     - 0.985
+   * - tt_025C_1v80, 125 C
+     - 1.003
+     - 1.014
+   * - ss_n40C_1v62, -40 C
+     - 1.008
+     - 1.036
+   * - ss_n40C_1v62, 25 C
+     - 1.009
+     - 1.043
+   * - ss_n40C_1v62, 125 C
+     - 1.014
+     - 1.046
 
-Only the largest tri-state met the D-to-Q limit of 0.9, and it did so by making
-SDC = 0 slower by a third. No variant came near a clock-to-Q ratio of 1.0,
-because the output stage can not win back two inverter delays at this load.
+Neither row is met, and both stand in ``signoff/pending`` with these values.
+The D-to-Q ratio is the worse of the two D edges, and that is falling D: the
+master's pass nfet shuts on ``clk_b`` in both modes, so a falling D that
+arrives after the rising edge is cut off as in limber_dff_1, and SDC = 1 gives
+it nothing but the gated inverter's drive. At tt and 25 C the least D-to-Q
+for falling D went from 371.6 to 357.1 ps, while rising D, which passes the
+pass pfet while ``clk_m`` is still low, went from 425.6 to 302.5 ps. The variants that also move the
+master's complement, and so give falling D the window as well, took wrong
+samples in the chain or held too late at SDC = 0 on the schematic (Choice of
+the clocking, above). The clock-to-Q ratio stays near 1.0 because the slave and
+the output stage do not move with SDC; at ss the gated inverter's gate load on
+``slave`` costs a little more than its drive returns at this load.
 
-The cell as built has a clock delay of 0.42/0.63 and 0.52/0.72 um inverters,
-selector gates of 0.42 um and tri-state stacks of 0.52/0.72 um, the smallest
-that give the output a second path of useful strength. The sdc_dq_ratio and
-sdc_tcq_ratio rows are therefore not met, and they stand in
-``signoff/pending`` with the values of signoff's runs on the extracted cell.
+Race
+----
+
+Data that changes inside the window runs through both latches, so a flip-flop
+that feeds the next one directly races through it unless its least clock-to-Q
+exceeds its hold plus the clock skew between the two. The sdc_shift bench
+(``benches/sdc_shift.py``, ``limber/shift.py``) wires three extracted cells in
+a chain, each Q straight to the next D and each later stage's CLK 50 ps after
+the one before, shifts a fixed 12-bit pattern with SDC held at 0 and at 1, and
+prints ``wrong_samples``. The same code runs limber_dffrs_1 once that cell
+exists (``benches/dffrs_shift.py``).
+
+In ``signoff run signoff/limber.toml`` at ``6463dbe``'s sources the
+sdc_shift_skew row took no wrong sample at any of the six points in either
+mode, and the sdc_toggle row counted no corrupted sample at any of them.
+
+The fast corner, where the race margin is least, runs outside CI with
+``python3 -m limber.shift`` (ff_n40C_1v98 by default, one folder a skew under
+``build/shift``). On the extracted netlist at ``6463dbe`` the chain took no
+wrong sample at 50 ps of skew in either mode, and at 100 ps it took 2 wrong
+samples of 84 at SDC = 1 (stages 2 and 3) and none at SDC = 0 (``python3 -m
+limber.shift --skew-ps 50`` and ``--skew-ps 100``). At 75 ps it took none in
+either mode (``--skew-ps 75``).
 
 Layout
 ------
 
-The cell is 28 sites (30.654 um2), 1.75 times limber_dff_1 against the goal of
-1.6. Its seven diffusions need 12.49 um at the least spacing, because only two
-met1 tracks are free over the latches and each selector gate needs two nets to
-cross its clk_s wall (doc/template.rst).
+The cell is 37 sites (40.508 um2), 2.31 times limber_dff_1 against the
+library's goal of 1.6, so the sdcff_area_ratio goal stands in
+``signoff/pending`` with that value. From left to right: the landing of
+``clk_m``, limber_dff_1's latches (with the master inverter and slave pass nfet
+widened and the keeper's cut nfet where the master's rail strip stood), the
+output inverter, the gated inverter and its SDC inverter, a diffusion break
+with the slave clock gate's tie-offs, the slave clock gate, the clock inverter,
+the selector's CLK side, the SDC inverter, the selector's ``clk_d`` side and
+the NAND. The clock inverter's gate column bridges the CLK walls of the slave
+clock gate and the selector, so CLK reaches all three in poly. ``clk_m`` and
+``clk_b`` each leave the two met1 tracks of the template for a stretch of met2
+(doc/template.rst). Signoff's DRC, abutment, LVS, PEX, LEF and original checks
+passed on it (``signoff run signoff/limber.toml --only
+drc,lvs,pex,lef,original,abutment`` at ``6463dbe``'s sources), and the full
+run is named below.
 
-After extraction the cell is slower than its schematic by more than
-limber_dff_1 is. In one probe deck at tt (not kept; CLK ramp of 50 ps, 7 fF on
-Q, SDC = 0), clock-to-Q with Q rising was 321 ps extracted against 197 ps on
-the schematic, where limber_dff_1 gave 163 and 121 ps. clk_s reached the slave
-gate 51 ps after CLK (28 ps on the schematic) and clk_b 125 ps after it (57 ps).
-The latch clock passes through a selector gate and the routes of clk_s and
-clk_b are long, so the latch clock edges are slow. A denser layout, or a larger
-latch clock inverter, is the first thing to try in the next revision.
+After extraction the cell is slower against its schematic than limber_dff_1
+is. In the characteriser's flip-flop trials at 0.04 ns slews and the
+constraint load (``limber.clocking_study.flop_figures`` on the netlist of
+``signoff extract`` at ``6463dbe``, the trials of the Liberty committed
+there), clock-to-Q at SDC = 0 is 245.0 ps (Q rising) and 298.1 ps (Q falling)
+at tt against limber_dff_1's 167.1 and 235.0 ps, ratios of 1.47 and 1.27,
+and at ss 386.7 and 498.4 ps against 260.6 and 385.1 ps, 1.48 and 1.29. On
+the schematic the built variant gave 1.21 and 1.23. The limit of 1.2 is not
+met, so ``library:layout:sdcff_speed`` keeps the measured ratio. At SDC = 0
+the hold is -1.2 ps (D rising) and 13.0 ps (D falling) at tt against
+limber_dff_1's -34.5 and 5.9 ps, and 10.9 and 13.0 ps at ss against -64.7 and
+9.9 ps, so the rising-D hold is 33 ps (tt) and 76 ps (ss) later than
+limber_dff_1's. At SDC = 1 the hold is 105.8 and 49.3 ps at tt and 168.4 and
+50.3 ps at ss, against a least clock-to-Q of 236.1 and 372.1 ps.
+
+The CLK pin takes 17.3 fF at tt (limber_dff_1: 6.4 fF), because at SDC = 0
+it drives ``clk_m`` and ``clk_s`` through two transmission gates besides the
+clock inverter. In the extracted netlist ``clk_b`` carries 4.35 fF of
+capacitance to other nets, ``clk_m`` 3.80 fF, ``clk_s`` 2.63 fF and SDC
+2.82 fF (sums of the netlist's coupling capacitors on each net). Latch clocks
+driven from CLK through transmission gates, with met2 stretches on ``clk_m``
+and ``clk_b``, are the first thing to look at in the next revision.
 
 Faults
 ------
 
 Four faults of the specification are patches in ``tests/faults`` with a
-``[[fault]]`` entry each, and signoff's faults check caught all four in its
-last run.
+``[[fault]]`` entry each, re-made for this circuit. Signoff's faults check
+caught all four in ``signoff run signoff/limber.toml`` at ``6463dbe``'s
+sources.
 
 .. list-table::
    :header-rows: 1
@@ -156,11 +362,12 @@ last run.
      - Change
      - Caught by
    * - ``enable_unconnected.patch``
-     - the drain of the tri-state's nfet enable (XGN1) cut from Q, in the
+     - the drain of the gated inverter's nfet enable (XGN1) cut from Q, in the
        schematic and the generator
      - arcs (SDC = 1 delays against the committed Liberty)
    * - ``selector_open.patch``
-     - the clk_d side of the selector's SDC = 1 gate cut from clk_d
+     - the selector's ``clk_d`` side (XS1) cut from ``clk_m`` on a net of its
+       own, in the schematic and the generator
      - logic
    * - ``d_clk_swapped.patch``
      - the D and CLK pin labels swapped, and the two nets in the schematic

@@ -119,10 +119,11 @@ Cells
      - 7.6636
      - four inverters, each nfet 0.52/0.15 and pfet 0.72/0.15
    * - limber_sdcff_1
-     - 28
-     - 30.6544
-     - 34 (limber_dff_1's 20, the SDC inverter, the clock delay, the
-       selector and the tri-state inverter)
+     - 37
+     - 40.5076
+     - 39 (limber_dff_1's 20, the master keeper's cut nfet, the SDC inverter,
+       the NAND, the selector, the slave clock gate, and the gated output
+       inverter with its own SDC inverter)
 
 The areas are the figures of ``signoff run signoff/limber.toml``.
 limber_fill_1 has no logic, so signoff's logic and arcs checks pass it by
@@ -146,32 +147,46 @@ output drain crosses the contact row to its right, which needs 0.025 um more
 than the li1 keep-out at the cell edge allows. With a met1 strap to that
 contact instead, the row still comes 0.035 um short, so we use seven sites.
 
-limber_sdcff_1 is 28 sites, 1.75 times limber_dff_1, against the library's
-goal of 1.6 (25 sites). It keeps limber_dff_1's latches as they are drawn, and
-the rest is placed for wiring rather than for area. Beyond li1 and poly, only
-the two met1 tracks at y = 0.85 and 1.53 um may be used inside the cell, and
-over the latches they carry clk_s and clk_b. A selector in one diffusion needs
-two nets to cross its clk_s wall in met1. Its pass gates take SDC and sdc_b the
-opposite way up, so one of the two has no poly path, and CLK and ``clk_d`` leave
-it on opposite sides while the clock delay sits on one side. The clk_s track
-ends at that wall, so at most the clk_b track can be freed there.
+limber_sdcff_1 is 37 sites, 2.31 times limber_dff_1, against the library's
+goal of 1.6 (at most 25 sites). It keeps limber_dff_1's latches as they are
+drawn, with the master inverter and the slave pass nfet widened and a third
+nfet at the foot of the master keeper's pull-down, all through parameters of
+the same generator (``latches()`` in ``limber/layouts/dff_1.py``; the rects
+it draws for limber_dff_1 were compared before and after and are the same).
+The cut nfet stands where the master's rail strip stood, its gate contact
+(li along x) one contact pitch past the master_b contact, and it takes
+``clk_s`` through an mcon on that contact and a met1 drop to the 0.85 um
+track, which carries ``clk_s`` left from the slave. It moved the rest of the
+cell 0.5 um right and added one site. That mcon's met1 pad comes within a
+spacing of the 1.19 um track over the master, so inner met1 in this cell
+reaches three of the five pin tracks where the template leaves three free. li
+can not take ``clk_s`` down to the 0.85 um track there, because the master's
+two li runs fill the channels under and over the contact row. That stands as a
+listed miss (``library:miss:sdcff_met1_tracks``); the routed check and ``make
+block`` passed with it. The rest is placed for wiring rather
+than for area.
 
-We therefore moved the latch clock inverter to the left end, where it drives
-``clk_b`` into the latches and leaves the 1.53 um track free to the right of
-them for ``clk_d``. The two pass gates sit in diffusions of their own with the
-SDC inverter between them, and its gate column and drain give both of them SDC
-and sdc_b in poly and li1. The enable pair's split gates run on in poly to the
-first pass gate. The cell then holds seven diffusions. At minimum contact and
-diffusion spacing they need 12.49 um (0.68 for the clock inverter, 5.24 for
-the latches, 1.53 for the output and tri-state inverters, 0.68 for each pass
-gate and for the SDC inverter, 1.11 for the clock delay, six breaks of 0.27 um
-and 0.135 um at each edge), which is more than the 12.42 um of 27 sites. The
-drawn cell uses 12.825 um, because the sdc_b contacts and the SDC pin track
-beside the SDC inverter and the wider diffusion of the delay's second inverter
-add 0.335 um.
+The template gives a cell two met1 tracks, at y = 0.85 and 1.53 um, beyond li1
+and poly. Over the latches they carry the two latch clocks, and this cell has
+three (``clk_m`` for the master's true clock, ``clk_s`` for the slave's, and
+``clk_b``). ``clk_m`` therefore rides met2 at y = 0.45 um from the selector
+to the cell's left end, where it drops to the 0.85 um track and reaches the
+master's two ``clk_m`` gates, and ``clk_b`` rides met2 on the 1.53 um line
+from the clock inverter back over the output stage, which leaves that track
+free for SDC between the cell's two SDC inverters. This is the one cell that
+uses met2 inside; its LEF gives the met2 as obstruction, and signoff's routed
+check and ``make block`` (0 detailed-routing violations) passed with it.
 
-The enable nfet's drain and the selector's ``clk_d`` side each end a
-diffusion, as the seven diffusions need anyway, so the fault patches
+The clock inverter's gate column bridges the CLK walls of the slave clock gate
+to its left and the selector's CLK side to its right, so CLK reaches all three
+in poly. The slave clock gate's nfet gate is tied to VPWR and its pfet gate to
+VGND through jogs over the diffusion break before it. The left end holds only
+the ``clk_m`` drop (1.05 um), and the tie-offs, the two SDC inverters and the
+NAND each take a diffusion of their own. No pass was made for area.
+
+The enable nfet's drain has a cut and li of its own, joined to Q by a strap,
+and the selector's ``clk_d`` side ends a diffusion, so the fault patches
 ``tests/faults/enable_unconnected.patch`` and
-``tests/faults/selector_open.patch`` only leave out the enable strap in li1
-and the mcon and pad of the ``clk_d`` tap.
+``tests/faults/selector_open.patch`` leave out that strap, and the tap
+(mcon and met1) that joins the selector's ``clk_m`` drain on its ``clk_d``
+side to the ``clk_m`` track.

@@ -367,7 +367,8 @@ def render_sdc(figures):
              "selector on the slave's clock, and a tri-state inverter beside the output inverter that is on at",
              "SDC = 1. Only the master's pass pfet and keeper nfet take the selected clock. The slave, the master's",
              "pass nfet and keeper pfet stay on CLK and clk_b, so at SDC = 1 the master closes about one gate",
-             "delay after the slave opens. This differs on purpose from Fig. 3 of the reference paper, where one",
+             "delay after the slave opens. A third nfet on clk_s cuts the master keeper's pull-down, so that it",
+             "lets go when CLK falls, before the pass nfet opens. This differs on purpose from Fig. 3 of the reference paper, where one",
              "phase of each latch moves, and from the first build of this cell, where both latches moved (see",
              "doc/sdcff.rst).", "",
              "The rows follow Table I of the paper, measured as in the section above (CLK and D slews of",
@@ -451,7 +452,7 @@ def render(figures):
              "kit's Liberty is not used. The page holds "
              + ", ".join(pairs) + " so far, and then " + SDC_CELL + " beside " + SDC_BASE + ".", "",
              f"Every number and plot on this page was made by {run_name(run)}, with {run['workers']} ngspice",
-             f"workers on a machine of {run['cores']} cores.", ""]
+             f"workers on {run['cores']} cores that the run could use.", ""]
     for cell, kit_cell in pairs.items():
         title = f"{cell} beside {kit_cell}"
         lines += [title, "-" * len(title), ""]

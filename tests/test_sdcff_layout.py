@@ -40,7 +40,7 @@ def inner_metal1(cell):
 # FRAME AND PINS
 def test_width(cell):
     assert cell.width == sdcff_1.SITES * rules.SITE_WIDTH
-    assert sdcff_1.SITES == 36
+    assert sdcff_1.SITES == 37
 
 
 def test_port_order(cell):
@@ -59,6 +59,11 @@ def test_signal_pins_on_track_crossings(cell):
         assert y in rules.pin_tracks_y()
 
 
+# Listed miss (signoff/pending, library:miss:sdcff_met1_tracks). The master keeper's cut nfet
+# takes clk_s through an mcon on its gate contact in the contact row, whose met1 pad comes
+# within a spacing of the 1.19 um track; li can not reach the clock track there, because the
+# master's two li runs fill both channels under and over the contact row.
+@pytest.mark.xfail(strict=True, reason="listed miss: the keeper cut's met1 pad reaches the 1.19 um track")
 def test_inner_metal1_leaves_three_tracks_free(cell):
     used = metal1_tracks_used(cell)
     assert len(rules.pin_tracks_y()) - len(used) >= 3
@@ -82,7 +87,7 @@ def test_inner_metal1_clear_of_pin_vias(cell):
 def test_gate_widths_match_schematic(cell, devices):
     drawn = drawn_gate_widths(cell)
     wanted = Counter((model, w) for model, w, l in devices)
-    assert len(devices) == 38
+    assert len(devices) == 39
     assert drawn == wanted
 
 

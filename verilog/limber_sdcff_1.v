@@ -23,14 +23,14 @@ module limber_sdcff_1 (CLK, D, SDC, Q
 
   // clock-to-Q at clock slew 0.15 ns and load 0.007071 pF; setup and hold at slew 0.04 ns, the later of the rise and fall constraints
   specify
-    if (~SDC) (posedge CLK => (Q +: D)) = (0.2856, 0.3406);
-    if (SDC) (posedge CLK => (Q +: D)) = (0.2773, 0.3138);
-    $setuphold(posedge CLK &&& (~SDC), D, 0.0734, 0.0130);
-    $setuphold(posedge CLK &&& (SDC), D, 0.0311, 0.1058);
-    $width(posedge CLK &&& (~SDC), 0.1969);
-    $width(negedge CLK &&& (~SDC), 0.1706);
+    if (~SDC) (posedge CLK => (Q +: D)) = (0.2857, 0.3409);
+    if (SDC) (posedge CLK => (Q +: D)) = (0.2772, 0.3141);
+    $setuphold(posedge CLK &&& (~SDC), D, 0.0733, 0.0140);
+    $setuphold(posedge CLK &&& (SDC), D, 0.0301, 0.1078);
+    $width(posedge CLK &&& (~SDC), 0.1961);
+    $width(negedge CLK &&& (~SDC), 0.1723);
     $width(posedge CLK &&& (SDC), 0.1882);
-    $width(negedge CLK &&& (SDC), 0.2989);
+    $width(negedge CLK &&& (SDC), 0.3024);
   endspecify
 endmodule
 `endcelldefine

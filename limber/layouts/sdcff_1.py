@@ -337,16 +337,18 @@ def build():
     metal2(cell, drop, CLKB_M2_Y, nb_x, CLKB_M2_Y)
     metal2(cell, nb_x, CLK_TRACK, nb_x, CLKB_M2_Y)
 
-    # clk_m joins the two selector drains on the clock track and rides met2 to the left end.
+    # clk_m joins the two selector drains on the clock track and rides met2 to the left end from
+    # the far one. The near tap's mcon sits 5 nm under the track, which keeps its pad 0.14 um
+    # from a via on the SDC pin and still off the D pin's track.
     m_tap = m_cut + LI_HALF
     s1_tap = s1_cut + LI_HALF
-    for x in (m_tap, s1_tap):
-        bus_tap(cell, x, CLK_TRACK)
+    bus_tap(cell, m_tap, CLK_TRACK - 5)
+    bus_tap(cell, s1_tap, CLK_TRACK)
     bus(cell, m_tap, s1_tap, CLK_TRACK)
-    via1(cell, m_tap, CLK_TRACK)
+    via1(cell, s1_tap, CLK_TRACK)
     metal2(cell, land, CLK_TRACK, land, CLKM_M2_Y)
-    metal2(cell, land, CLKM_M2_Y, m_tap, CLKM_M2_Y)
-    metal2(cell, m_tap, CLKM_M2_Y, m_tap, CLK_TRACK)
+    metal2(cell, land, CLKM_M2_Y, s1_tap, CLKM_M2_Y)
+    metal2(cell, s1_tap, CLKM_M2_Y, s1_tap, CLK_TRACK)
 
     # SDC BUS
     bus(cell, h_contact, sdc_tap, CLKB_TRACK)

@@ -25,8 +25,8 @@ the Python packages of `requirements.txt`, checks the tools and calls
 `make check`.
 
 After a layout or circuit change, `make update-views` copies the rebuilt LEF
-and Liberty into `lef/` and `lib/` and makes `verilog/` from
-`lib/limber_tt_025C_1v80.lib`. Signoff's rebuilt check compares these
+and Liberty into `lef/` and `lib/` and makes `verilog/` and `build/verilog/`
+from `lib/limber_tt_025C_1v80.lib`. Signoff's rebuilt check compares these
 committed views with the next build.
 
 | Target | Does |
@@ -36,6 +36,7 @@ committed views with the next build.
 | `make bench-char` | characterises limber_inv_1 and limber_dff_1 and prints their CPU and wall seconds with the core count |
 | `make char-kit` | extracts the kit's cells named in `signoff/kit.toml` from the kit's GDS and measures them on our bench |
 | `make clocking-study` | runs the clocking variants of limber_sdcff_1 on the schematic at both corners of the CI pair (sdc_gain, hold, the sdc_shift chain, sdc_toggle and the energy a cycle) and writes the choice to `doc/datasheet/clocking.json` (not part of CI) |
+| `python3 -m limber.shift` | the sdc_shift chain of three extracted limber_sdcff_1 at ff_n40C_1v98 by default (`--process`, `--vdd`, `--temp`, `--skew-ps` for others), in a run folder of each skew under `build/shift` (not part of CI) |
 | `make datasheet` | the setup sweeps and cycle-energy runs of each flip-flop and its kit cell, then `doc/datasheet.rst` and its plots (not part of CI) |
 
 ## Tools

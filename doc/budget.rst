@@ -33,11 +33,12 @@ keeper cut.
        4 limber_sdcff_1, 6 taps and the fillers (at ``b49ce96``; not timed again)
    * - signoff on the library, with faults
      - 20 min
-     - 1,191 s
-     - ``taskset -c 2,3 signoff run signoff/limber.toml`` at ``6463dbe``'s
-       sources: logic 172 s, arcs 630 s, spec 912 s (sdc_toggle, sdc_gain and
-       sdc_shift at two corners and three temperatures), faults 277 s (four
-       patches); the checks overlap
+     - 1,374 s
+     - ``taskset -c 2,3 signoff run signoff/limber.toml`` at ``0e31e29``:
+       logic 141 s, arcs 698 s, spec 1,097 s (sdc_toggle, sdc_gain and
+       sdc_shift at two corners and three temperatures), faults 275 s (four
+       patches); the checks overlap. The same run at ``6463dbe``'s sources,
+       with less else running on the machine, took 1,191 s (spec 912 s)
 
 Characterisation
 ----------------
@@ -85,8 +86,8 @@ Characterisation
 The two limber_sdcff_1 corners run side by side on the two workers, so the
 stage takes about as long as the slower of them plus the small cells. The
 sdc_shift bench added for issue 16 runs three extracted cells for 12 cycles
-in both modes at six points, and with it the spec check took 912 s of the
-signoff run's 1,191 s.
+in both modes at six points, and with it the spec check took 1,097 s of the
+signoff run's 1,374 s at ``0e31e29``, past the 20 minutes of this stage.
 
 Magic's RC extraction gives limber_sdcff_1 about 650 nodes, and in ngspice's
 default sparse solver the matrix factorisation took most of each time step. With

@@ -244,7 +244,7 @@ in the JSON under ``mode_pin``.
 
 On the extracted netlist neither SDC edge left a window at either corner
 (the ``make update-views`` run that wrote the Liberty committed at
-``6463dbe``). SDC rising after the clock adds the gated output inverter, which
+``0e31e29``). SDC rising after the clock adds the gated output inverter, which
 only hastens Q. SDC falling after the clock turns it off while Q moves. The
 worst point of each corner was:
 
@@ -258,17 +258,17 @@ worst point of each corner was:
      - Worst in scan (ps)
      - Limit (ps)
    * - tt_025C_1v80
-     - fall, 80 ps before CLK
+     - fall, 100 ps before CLK
      - fall
-     - 298.1
-     - 301.1
-     - 327.9
+     - 298.4
+     - 301.4
+     - 328.2
    * - ss_n40C_1v62
      - fall, 180 ps before CLK
      - fall
-     - 498.4
-     - 503.6
-     - 548.2
+     - 498.3
+     - 503.4
+     - 548.1
 
 What the scan does not cover:
 
@@ -289,10 +289,10 @@ Cost
 
 A corner of limber_sdcff_1 runs 770 trials in 12 rounds, and the scan is 124
 of the 338 trials of round 0. In the ``make update-views`` run that wrote the
-Liberty committed at ``6463dbe`` (8 workers on 8 cores, KLU in every deck) the
-extracted cell took 532 CPU-s at tt and 535 CPU-s at ss, against 104 and
+Liberty committed at ``0e31e29`` (8 workers on 8 cores, KLU in every deck) the
+extracted cell took 560 CPU-s at tt and 557 CPU-s at ss, against 108 and
 105 CPU-s for limber_dff_1's 318 trials. Both modes double the trials of
-limber_dff_1, and an extracted trial of limber_sdcff_1 costs about 0.69 CPU-s
+limber_dff_1, and an extracted trial of limber_sdcff_1 costs about 0.73 CPU-s
 against 0.33 CPU-s for limber_dff_1, because its netlist is larger. The CI
 budget note gives the time on 2 cores.
 

@@ -103,10 +103,10 @@ fell no lower than 1.33 V at SDC = 1 (1.25 V at SDC = 0). That probe was a
 scratch deck. ``tests/test_d_pull.py`` keeps the case in
 ``tests/cases/limber_sdcff_1_d_pull.sp``: one extracted cell's Q drives the D
 pins of four more at SDC = 1 and tt, and Q must stay above half the supply
-after the falling CLK edge. On the extracted cell at ``6463dbe`` it fell no
+after the falling CLK edge. On the extracted cell at ``0e31e29`` it fell no
 lower than 1.23 V. The test also holds the cut nfet's gate at VPWR in a copy
 of the extracted netlist, which gives the pull-down of limber_dff_1's keeper,
-and requires the deck to catch it; that copy fell to 0.66 V.
+and requires the deck to catch it; that copy fell to 0.65 V.
 
 SDC changes
 -----------
@@ -241,7 +241,7 @@ Gain
 The sdc_gain spec rows run the sdc_gain bench (``benches/sdc_gain.py``) on the
 extracted cell, with Q loaded by the D pins of four more cells that share its
 CLK, at both CI corners and three temperatures. ``signoff run
-signoff/limber.toml`` at ``6463dbe``'s sources gave:
+signoff/limber.toml`` at ``0e31e29`` gave:
 
 .. list-table::
    :header-rows: 1
@@ -250,32 +250,32 @@ signoff/limber.toml`` at ``6463dbe``'s sources gave:
      - D-to-Q ratio (at most 0.9)
      - Clock-to-Q ratio (at most 1.0)
    * - tt_025C_1v80, -40 C
-     - 0.976
+     - 0.983
      - 0.983
    * - tt_025C_1v80, 25 C
-     - 0.961
+     - 0.965
      - 0.985
    * - tt_025C_1v80, 125 C
-     - 1.003
-     - 1.014
-   * - ss_n40C_1v62, -40 C
      - 1.008
-     - 1.036
-   * - ss_n40C_1v62, 25 C
-     - 1.009
-     - 1.043
-   * - ss_n40C_1v62, 125 C
-     - 1.014
+     - 1.016
+   * - ss_n40C_1v62, -40 C
+     - 0.948
      - 1.046
+   * - ss_n40C_1v62, 25 C
+     - 1.015
+     - 1.053
+   * - ss_n40C_1v62, 125 C
+     - 1.019
+     - 1.053
 
 Neither row is met, and both stand in ``signoff/pending`` with these values.
-The D-to-Q ratio is the worse of the two D edges, and that is falling D: the
-master's pass nfet shuts on ``clk_b`` in both modes, so a falling D that
-arrives after the rising edge is cut off as in limber_dff_1, and SDC = 1 gives
-it nothing but the gated inverter's drive. At tt and 25 C the least D-to-Q
-for falling D went from 371.6 to 357.1 ps, while rising D, which passes the
-pass pfet while ``clk_m`` is still low, went from 425.6 to 302.5 ps. The variants that also move the
-master's complement, and so give falling D the window as well, took wrong
+The D-to-Q ratio is the worse of the two D edges, which at tt and 25 C is
+falling D: the master's pass nfet shuts on ``clk_b`` in both modes, so a
+falling D that arrives after the rising edge is cut off as in limber_dff_1, and
+SDC = 1 gives it little but the gated inverter's drive. At that point the least
+D-to-Q for falling D went from 371.3 to 358.3 ps, while rising D, which passes
+the pass pfet while ``clk_m`` is still low, went from 424.2 to 302.6 ps. The
+variants that also move the master's complement, and so give falling D the window as well, took wrong
 samples in the chain or held too late at SDC = 0 on the schematic (Choice of
 the clocking, above). The clock-to-Q ratio stays near 1.0 because the slave and
 the output stage do not move with SDC; at ss the gated inverter's gate load on
@@ -293,13 +293,13 @@ the one before, shifts a fixed 12-bit pattern with SDC held at 0 and at 1, and
 prints ``wrong_samples``. The same code runs limber_dffrs_1 once that cell
 exists (``benches/dffrs_shift.py``).
 
-In ``signoff run signoff/limber.toml`` at ``6463dbe``'s sources the
+In ``signoff run signoff/limber.toml`` at ``0e31e29`` the
 sdc_shift_skew row took no wrong sample at any of the six points in either
 mode, and the sdc_toggle row counted no corrupted sample at any of them.
 
 The fast corner, where the race margin is least, runs outside CI with
 ``python3 -m limber.shift`` (ff_n40C_1v98 by default, one folder a skew under
-``build/shift``). On the extracted netlist at ``6463dbe`` the chain took no
+``build/shift``). On the extracted netlist at ``0e31e29`` the chain took no
 wrong sample at 50 ps of skew in either mode, and at 100 ps it took 2 wrong
 samples of 84 at SDC = 1 (stages 2 and 3) and none at SDC = 0 (``python3 -m
 limber.shift --skew-ps 50`` and ``--skew-ps 100``). At 75 ps it took none in
@@ -319,30 +319,28 @@ the selector's CLK side, the SDC inverter, the selector's ``clk_d`` side and
 the NAND. The clock inverter's gate column bridges the CLK walls of the slave
 clock gate and the selector, so CLK reaches all three in poly. ``clk_m`` and
 ``clk_b`` each leave the two met1 tracks of the template for a stretch of met2
-(doc/template.rst). Signoff's DRC, abutment, LVS, PEX, LEF and original checks
-passed on it (``signoff run signoff/limber.toml --only
-drc,lvs,pex,lef,original,abutment`` at ``6463dbe``'s sources), and the full
-run is named below.
+(doc/template.rst). Signoff's DRC, abutment, LVS, PEX,
+LEF, original and routed checks passed on it in ``signoff run
+signoff/limber.toml`` at ``0e31e29``.
 
 After extraction the cell is slower against its schematic than limber_dff_1
 is. In the characteriser's flip-flop trials at 0.04 ns slews and the
-constraint load (``limber.clocking_study.flop_figures`` on the netlist of
-``signoff extract`` at ``6463dbe``, the trials of the Liberty committed
-there), clock-to-Q at SDC = 0 is 245.0 ps (Q rising) and 298.1 ps (Q falling)
-at tt against limber_dff_1's 167.1 and 235.0 ps, ratios of 1.47 and 1.27,
-and at ss 386.7 and 498.4 ps against 260.6 and 385.1 ps, 1.48 and 1.29. On
-the schematic the built variant gave 1.21 and 1.23. The limit of 1.2 is not
-met, so ``library:layout:sdcff_speed`` keeps the measured ratio. At SDC = 0
-the hold is -1.2 ps (D rising) and 13.0 ps (D falling) at tt against
-limber_dff_1's -34.5 and 5.9 ps, and 10.9 and 13.0 ps at ss against -64.7 and
-9.9 ps, so the rising-D hold is 33 ps (tt) and 76 ps (ss) later than
-limber_dff_1's. At SDC = 1 the hold is 105.8 and 49.3 ps at tt and 168.4 and
-50.3 ps at ss, against a least clock-to-Q of 236.1 and 372.1 ps.
+constraint load, as the datasheet gives them (``make datasheet`` at
+``0e31e29``), clock-to-Q at SDC = 0 is 245.0 ps (Q rising) and 298.4 ps (Q
+falling) at tt against limber_dff_1's 167.1 and 235.0 ps, ratios of 1.47 and
+1.27, and at ss 386.8 and 498.3 ps against 260.6 and 385.1 ps, 1.48 and 1.29.
+On the schematic the built variant gave 1.21 and 1.23. The limit of 1.2 is not
+met, so ``library:layout:sdcff_speed`` keeps the measured ratio. At SDC = 0 the
+hold is 0.8 ps (D rising) and 14.0 ps (D falling) at tt against limber_dff_1's
+-34.5 and 5.9 ps, and 13.0 and 13.0 ps at ss against -64.7 and 9.9 ps, so the
+rising-D hold is 35 ps (tt) and 78 ps (ss) later than limber_dff_1's. At
+SDC = 1 the hold is 107.8 and 50.3 ps at tt and 172.4 and 56.3 ps at ss,
+against a least clock-to-Q of 236.1 and 372.1 ps.
 
-The CLK pin takes 17.3 fF at tt (limber_dff_1: 6.4 fF), because at SDC = 0
+The CLK pin takes 17.6 fF at tt (limber_dff_1: 6.4 fF), because at SDC = 0
 it drives ``clk_m`` and ``clk_s`` through two transmission gates besides the
-clock inverter. In the extracted netlist ``clk_b`` carries 4.35 fF of
-capacitance to other nets, ``clk_m`` 3.80 fF, ``clk_s`` 2.63 fF and SDC
+clock inverter. In the extracted netlist ``clk_b`` carries 4.37 fF of
+capacitance to other nets, ``clk_m`` 4.05 fF, ``clk_s`` 2.63 fF and SDC
 2.82 fF (sums of the netlist's coupling capacitors on each net). Latch clocks
 driven from CLK through transmission gates, with met2 stretches on ``clk_m``
 and ``clk_b``, are the first thing to look at in the next revision.
@@ -352,8 +350,7 @@ Faults
 
 Four faults of the specification are patches in ``tests/faults`` with a
 ``[[fault]]`` entry each, re-made for this circuit. Signoff's faults check
-caught all four in ``signoff run signoff/limber.toml`` at ``6463dbe``'s
-sources.
+caught all four in ``signoff run signoff/limber.toml`` at ``0e31e29``.
 
 .. list-table::
    :header-rows: 1

@@ -429,7 +429,7 @@ def render_clocking(path=CLOCKING):
     if not choice:
         raise DatasheetError(f"{path} holds no choice; run make clocking-study with every variant")
     lines = ["Choice of the clocking", "~~~~~~~~~~~~~~~~~~~~~~", "",
-             f"Seven clockings were run on the schematic before layout, from ``{study['run']}``. The chain is",
+             f"{len(study['variants'])} clockings were run on the schematic, from ``{study['run']}``. The chain is",
              "the sdc_shift bench at 50 ps of skew in both modes at six corner and temperature points, the SDC = 0",
              f"columns are against {SDC_BASE} on the same trials, and the ratios come from the sdc_gain bench.",
              f"The rule picks the {choice['variant'].replace('_', ' ')} variant ({choice['reason']}). The cell",

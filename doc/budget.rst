@@ -7,12 +7,14 @@ budget for each stage beside the wall time we measured for it.
 Each stage below was run under ``taskset`` so that it had 2 of the machine's 8
 cores, with other runs on the other cores at the same time.
 
-The whole of ``.ci/run`` took 36 min 36 s on a clean clone of main at
-``3baad3b`` (the first rebuild of limber_sdcff_1 for issue 16, before its
-keeper cut) with an empty ``HOME``, under ``taskset -c 0,1``. Its log gives
-characterisation 697 s, pytest 205 s and ``signoff run signoff/limber.toml``
-about 22 minutes. The rows below were measured again on the cell with the
-keeper cut.
+The whole of ``.ci/run`` took 42 min 7 s on a clean clone of main at
+``0e31e29`` with an empty ``HOME``, under ``taskset -c 0,1``, while the
+datasheet and a second signoff run used four and two of the other cores. Its
+log gives characterisation 765 s, pytest 253 s, and in ``signoff run
+signoff/limber.toml`` logic 346 s, arcs 1,045 s, spec 1,117 s and faults 326 s.
+An earlier clean-clone run at ``3baad3b`` (the first rebuild of the cell,
+before its keeper cut), with less else running, took 36 min 36 s. The rows
+below are single stages.
 
 .. list-table::
    :header-rows: 1

@@ -169,8 +169,9 @@ than for area.
 The template gives a cell two met1 tracks, at y = 0.85 and 1.53 um, beyond li1
 and poly. Over the latches they carry the two latch clocks, and this cell has
 three (``clk_m`` for the master's true clock, ``clk_s`` for the slave's, and
-``clk_b``). ``clk_m`` therefore rides met2 at y = 0.45 um from the selector
-to the cell's left end, where it drops to the 0.85 um track and reaches the
+``clk_b``). ``clk_m`` therefore rides met2 at y = 0.45 um from the selector's
+``clk_d`` side, at the far end of its link on the 0.85 um track, to the
+cell's left end, where it drops to the 0.85 um track and reaches the
 master's two ``clk_m`` gates, and ``clk_b`` rides met2 on the 1.53 um line
 from the clock inverter back over the output stage, which leaves that track
 free for SDC between the cell's two SDC inverters. This is the one cell that
@@ -187,6 +188,6 @@ NAND each take a diffusion of their own. No pass was made for area.
 The enable nfet's drain has a cut and li of its own, joined to Q by a strap,
 and the selector's ``clk_d`` side ends a diffusion, so the fault patches
 ``tests/faults/enable_unconnected.patch`` and
-``tests/faults/selector_open.patch`` leave out that strap, and the tap
-(mcon and met1) that joins the selector's ``clk_m`` drain on its ``clk_d``
-side to the ``clk_m`` track.
+``tests/faults/selector_open.patch`` leave out that strap, and the mcon
+(with its met1 pad) that joins the selector's ``clk_m`` drain on its ``clk_d``
+side to the ``clk_m`` track, while the via1 to met2 there stays.

@@ -36,8 +36,10 @@ lib: char
 verilog:
 	$(PYTHON) -m limber.verilog $(TYPICAL_LIB) build/verilog
 
+# CPU seconds of each kind of trial, a cell and corner, beside doc/bench_char_before.json.
 bench-char: extract
-	$(PYTHON) -m limber.char limber_inv_1 limber_dff_1
+	$(PYTHON) -m limber.char
+	$(PYTHON) -m limber.char.bench
 
 # The kit's cells, extracted from its own GDS and measured on our bench, for the datasheet.
 char-kit:

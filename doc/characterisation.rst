@@ -152,13 +152,46 @@ trial ended without its stored 1.
      - ``leakage_power`` ``when`` each state
 
 Every search is a bisection of ``SEARCH_STEPS`` = 10 steps between a failing
-and a passing end, and reports the passing bound. Both ends are simulated
-first. If the failing end passes, or the passing end fails, the search does
-not bracket a push-out and the characterisation stops with an error instead of
-returning a bound. The brackets follow from the ramps: for setup and hold the
-failing end puts the whole D ramp 0.1 ns on the wrong side of the CLK ramp, and
-the passing end puts it 0.8 ns on the right side. A pulse search runs from a
-pulse that peaks at a quarter of the swing to one 0.8 ns longer than its ramp.
+and a passing end, and reports the passing bound. The brackets follow from the
+ramps: for setup and hold the failing end puts the whole D ramp 0.1 ns on the
+wrong side of the CLK ramp, and the passing end puts it 0.8 ns on the right
+side. A pulse search runs from a pulse that peaks at a quarter of the swing to
+one 0.8 ns longer than its ramp. The passing end's clock-to-Q is the reference
+of the 10% push-out, and if that end fails, the search stops the
+characterisation with an error.
+
+The answer of a 10-step bisection is one of the 1,025 points that split the
+bracket into 1,024 equal steps (0.7 to 2.6 ps), the passing one of the two
+neighbours between which pass turns to fail. We use that to save trials
+without moving any answer:
+
+- Every offset a search has simulated is kept. A midpoint at or beyond a
+  passing offset passes, one at or short of a failing offset fails, and the
+  bisection takes such steps without a trial. An offset that passes on the
+  failing side of one that fails stops this inference for the search, and it
+  goes on with trials at each midpoint.
+- The committed Liberty in ``lib/`` gives each setup, hold and pulse search a
+  guess, its earlier answer. From the guess we work out the two neighbouring
+  lattice points that the bisection would end between, as the same floating
+  point halvings that the bisection makes, and simulate them in the first
+  round with the passing end. If the lower one fails and the upper one
+  passes, every midpoint follows and the search is over after three trials.
+  The failing end is then not simulated, because a failing point inside the
+  bracket stands in for it. Otherwise the failing end runs in the next round
+  and the bisection goes on from what is known.
+- A wrong or missing guess costs trials and never changes the answer, as long
+  as pass and fail change once along the offset, which a bisection assumes as
+  well. A cell that is new, or whose Liberty is missing, gets no guess and
+  runs the whole bisection. The Liberty holds only the worse Q edge of each
+  pulse width, so the other edge's search starts from a guess above its answer.
+
+We ran ``python3 -m limber.char`` with the old bisection and with this one on
+the same netlists (the sources of ``9a050dc`` with the CPU profile added, then
+this change): every figure of the four cells' JSON results, at both corners,
+was bit for bit the same. ``tests/test_sequential.py`` drives a search with a
+right guess, with guesses from 37 ps low to 45 ps high, without a guess and
+with a falling bracket, and each must give the plain bisection's answer.
+
 In a cell with mode pins the failing end of each setup search moves out by
 how much later that mode's clock-to-Q is than the fastest mode's, at the same
 CLK slew and the constraint load, and the worse Q edge. Those ends run in the

@@ -193,7 +193,31 @@ def test_garbled_leakage_fails(text):
         engine.parse_leakage(text, 2, SOURCES)
 
 
-# NETLIST
+def test_analysis_seconds_from_running_totals():
+    text = ("Total analysis time (seconds) = 0.5\njunk\nTotal analysis time (seconds) = 1.25\n"
+            "Total analysis time (seconds) = 1.25\n")
+    assert engine.analysis_seconds(text, 3) == pytest.approx([0.5, 0.75, 0.0])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Total analysis time (seconds) = 0.5\n", "printed 1 analysis times for 2"),
+    ("Total analysis time (seconds) = 0.5\nTotal analysis time (seconds) = 0.4\n", "runs from 0.5 to 0.4"),
+    ("Total analysis time (seconds) = 0.5\nTotal analysis time (seconds) = x\n", "garbled"),
+    ("Total analysis time (seconds) = nan\nTotal analysis time (seconds) = 1\n", "runs from"),
+    ("", "printed 0 analysis times")])
+def test_garbled_analysis_seconds_fail(text, message):
+    with pytest.raises(engine.CharError, match=message):
+        engine.analysis_seconds(text, 2)
+
+
+def test_profile_adds_by_kind():
+    profile = engine.tally({}, "setup", 0.5)
+    engine.tally(profile, "hold", 0.25)
+    engine.tally(profile, "setup", 0.125, 2)
+    assert engine.rounded(profile) == {"setup": {"trials": 3, "cpu_s": 0.62}, "hold": {"trials": 1, "cpu_s": 0.25}}
+
+
+# NETLIST# NETLIST
 def test_netlist_ports(tmp_path):
     path = tmp_path / "inv.spice"
     path.write_text(".subckt limber_inv_1 A Y VPWR VGND VPB VNB\nX0 Y A VPWR VPB p\n.ends limber_inv_1\n")

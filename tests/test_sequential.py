@@ -80,6 +80,205 @@ def test_search_needs_two_ends():
         Search("flat", 1e-9, 1e-9)
 
 
+# SEARCH WITH A GUESS
+def drive(threshold, guess=None, fail_end=-0.2e-9, pass_end=0.5e-9, steps=10, passes=None):
+    """Runs a search as the characteriser's rounds do; returns it and the offsets simulated."""
+    passes = passes or (lambda offset: offset >= threshold)
+    search = Search("test", fail_end, pass_end, steps, guess=guess)
+    simulated = search.first_offsets()
+    outcomes = {offset: passes(offset) for offset in simulated}
+    while not search.open(outcomes):
+        offsets = search.first_offsets()
+        simulated += offsets
+        outcomes.update({offset: passes(offset) for offset in offsets})
+    for _ in range(steps + 2):
+        offsets = search.next_offsets()
+        if not offsets:
+            break
+        simulated += offsets
+        for offset in offsets:
+            search.learn(offset, passes(offset))
+    return search, simulated
+
+
+@pytest.mark.parametrize("threshold", [0.0731e-9, -0.1502e-9, 0.4913e-9])
+def test_guess_keeps_the_bisection_answer(threshold):
+    plain = run_search(threshold)
+    search, simulated = drive(threshold, guess=plain.value)
+    assert search.value == plain.value
+    assert len(simulated) == 3 and -0.2e-9 not in simulated
+
+
+@pytest.mark.parametrize("error_ps", [-37.0, -2.1, 0.6, 1.4, 45.0])
+def test_wrong_guess_costs_trials_not_the_answer(error_ps):
+    plain = run_search(0.0731e-9)
+    search, simulated = drive(0.0731e-9, guess=plain.value + error_ps * 1e-12)
+    assert search.value == plain.value
+    assert len(simulated) <= 3 + 1 + 10
+    assert -0.2e-9 in simulated or not all(offset >= 0.0731e-9 for offset in simulated[1:3])
+
+
+def test_search_without_guess_simulates_each_midpoint():
+    plain = run_search(0.0731e-9)
+    search, simulated = drive(0.0731e-9)
+    assert search.value == plain.value
+    assert len(simulated) == 2 + 10
+
+
+def test_guess_outside_the_bracket_is_dropped():
+    search = Search("outside", -0.2e-9, 0.5e-9, guess=0.6e-9)
+    assert search.guess is None
+    assert search.first_offsets() == [-0.2e-9, 0.5e-9]
+    assert search.first_offsets() == []
+
+
+def test_guess_pair_is_adjacent_on_the_lattice():
+    search = Search("pair", -0.2e-9, 0.5e-9, guess=run_search(0.0731e-9).value)
+    fail, passing = search.final_pair(search.guess)
+    assert passing - fail == pytest.approx(0.7e-9 / 2 ** 10)
+    assert fail < 0.0731e-9 <= passing
+
+
+def test_falling_search_takes_its_guess():
+    plain = Search("down", 0.5e-9, -0.2e-9)
+    plain.check_bracket(False, True)
+    while not plain.done:
+        plain.update(plain.midpoint() <= 0.0731e-9)
+    search, simulated = drive(0.0731e-9, guess=plain.value, fail_end=0.5e-9, pass_end=-0.2e-9,
+                              passes=lambda offset: offset <= 0.0731e-9)
+    assert search.value == plain.value
+    assert len(simulated) == 3
+
+
+def test_pass_below_a_fail_stops_inference():
+    search = Search("window", 0.0, 1e-9, steps=4)
+    search.check_bracket(False, True)
+    search.learn(0.3e-9, True)
+    assert search.outcome(0.6e-9) is True
+    search.learn(0.7e-9, False)
+    assert not search.monotonic
+    assert search.outcome(0.6e-9) is None
+    assert search.outcome(0.7e-9) is False
+
+
+def test_guess_too_low_needs_the_failing_end():
+    search = Search("low", -0.2e-9, 0.5e-9, guess=0.02e-9)
+    offsets = search.first_offsets()
+    assert -0.2e-9 not in offsets
+    assert search.open({offset: True for offset in offsets}) is False
+    assert search.first_offsets() == [-0.2e-9]
+    assert search.first_offsets() == []
+    with pytest.raises(SearchError, match="does not bracket"):
+        search.open({**{offset: True for offset in offsets}, -0.2e-9: True})
+
+
+def test_failing_passing_end_fails_even_with_a_guess():
+    search = Search("broken", -0.2e-9, 0.5e-9, guess=0.07e-9)
+    offsets = search.first_offsets()
+    with pytest.raises(SearchError, match="does not bracket"):
+        search.open({offset: False for offset in offsets})
+    with pytest.raises(SearchError, match="passing end was not simulated"):
+        Search("none", -0.2e-9, 0.5e-9).open({-0.2e-9: False})
+
+
+def test_outcome_must_be_a_pass_or_fail():
+    search = Search("garbled", 0.0, 1e-9)
+    with pytest.raises(SearchError, match="not a pass or fail"):
+        search.learn(0.5e-9, None)
+    search.learn(0.5e-9, True)
+    with pytest.raises(SearchError, match="both passed and failed"):
+        search.learn(0.5e-9, False)
+
+
+# GUESSES FROM A COMMITTED LIBERTY
+def liberty_folder(tmp_path, modes):
+    import test_flop_views as views
+    from limber import liberty
+    item = views.result([views.mode(when, setup_rise=setup) for when, setup in modes], cell="limber_sdcff_1")
+    path = tmp_path / "char" / "limber_sdcff_1" / "tt_025C_1v80.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(__import__("json").dumps(item))
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    text = liberty.write("tt_025C_1v80", liberty.load("tt_025C_1v80", char=tmp_path / "char"))
+    (folder / "limber_tt_025C_1v80.lib").write_text(text)
+    return folder
+
+
+SDCFF = describe.Flop("CLK", "D", ["SDC"])
+
+
+def test_guesses_by_mode_edge_and_slews(tmp_path):
+    folder = liberty_folder(tmp_path, [("!SDC", 0.123), ("SDC", 0.045)])
+    answers = sequential.earlier_answers("limber_sdcff_1", "tt_025C_1v80", SDCFF, folder)
+    assert answers[("setup", "!SDC", "rise", 0, 0)] == pytest.approx(0.123e-9)
+    assert answers[("setup", "SDC", "rise", 0, 0)] == pytest.approx(0.045e-9)
+    assert answers[("setup", "SDC", "fall", 1, 0)] == pytest.approx(0.2e-9)
+    assert answers[("setup", "SDC", "rise", 0, 1)] == pytest.approx(0.2e-9)
+    assert answers[("hold", "SDC", "rise", 1, 1)] == pytest.approx(-0.2e-9)
+    assert answers[("pulse_high", "SDC")] == pytest.approx(0.16e-9)
+    assert answers[("pulse_low", "!SDC")] == pytest.approx(0.14e-9)
+    assert len(answers) == 2 * (2 * 2 * 4 + 2)
+
+
+def test_no_library_or_cell_gives_no_guess(tmp_path):
+    folder = liberty_folder(tmp_path, [("!SDC", 0.1), ("SDC", 0.05)])
+    assert sequential.earlier_answers("limber_sdcff_1", "ss_n40C_1v62", SDCFF, folder) == {}
+    assert sequential.earlier_answers("limber_dff_1", "tt_025C_1v80", FLOP, folder) == {}
+    assert sequential.earlier_answers("limber_sdcff_1", "tt_025C_1v80", SDCFF, None) == {}
+
+
+def test_garbled_library_fails(tmp_path):
+    (tmp_path / "limber_tt_025C_1v80.lib").write_text("library (limber) { cell (limber_dff_1) {")
+    with pytest.raises(CharError, match="not closed"):
+        sequential.earlier_answers("limber_dff_1", "tt_025C_1v80", FLOP, tmp_path)
+
+
+# FIRST ROUND
+MODES = [("!SDC", {"SDC": 0}), ("SDC", {"SDC": 1})]
+
+
+def first_round_kinds(guesses):
+    loads = engine.load_index(0.1)
+    trials, count, searches, later, settings = sequential.first_round(SDCFF, MODES, loads, guesses)
+    kinds = {}
+    for trial in trials[:count]:
+        kinds[trial.kind] = kinds.get(trial.kind, 0) + 1
+    return trials, count, searches, later, settings, kinds
+
+
+def test_first_round_runs_the_scan_last():
+    trials, count, searches, later, settings, kinds = first_round_kinds({})
+    assert {trial.kind for trial in trials[count:]} == {"mode"}
+    assert len(trials) - count == 2 * 2 * len(sequential.MODE_SCAN)
+    assert kinds == {"clock_to_q": 100, "clock_power": 20, "data_power": 20, "leakage": 16, "hold": 32,
+                     "pulse_high": 8, "pulse_low": 8, "mode_power": 10}
+    assert len(searches) == 2 * (8 + 4) and len(later) == 16 and settings["pin"] == "SDC"
+    assert all(set(trial.inputs) == {"CLK", "D", "SDC"} for trial in trials)
+
+
+def test_first_round_adds_each_guess_pair():
+    search = sequential.make_constraint_search(SDCFF, "hold", "SDC", {"SDC": 1}, "rise", 0, 0, 0.007, {})
+    guesses = {("hold", "SDC", "rise", 0, 0): (search.fail_end + search.pass_end) / 3,
+               ("pulse_low", "!SDC"): 0.2e-9}
+    _, _, searches, _, _, kinds = first_round_kinds(guesses)
+    assert kinds["hold"] == 32 + 1 and kinds["pulse_low"] == 8 + 2
+    assert sum(search.guess is not None for search in searches) == 3
+
+
+def test_leakage_needs_the_state_held():
+    flop_trial = sequential.leakage_trial(FLOP, {}, 0, 1, 1)
+    sources = ["vvpwr", "vvgnd", "vvpb", "vvnb", "vclk", "vd"]
+    currents = {f"i({source})": [0.0, 0.0] for source in sources}
+    currents["i(vvpwr)"] = [-1e-9, -1e-9]
+    held = waves.Waves([0.0, 1.0], {"v(q)": [VDD, VDD], **currents})
+    power = sequential.leakage_by_state("cell", [flop_trial], [held], sources, "Q", VDD)
+    assert power == {tuple(sorted({"CLK": 0, "D": 1, "IQ": 1}.items())): pytest.approx(1.8e-9)}
+    lost = waves.Waves([0.0, 1.0], {"v(q)": [VDD, 0.0], **currents})
+    with pytest.raises(CharError, match="did not hold IQ = 1"):
+        sequential.leakage_by_state("cell", [flop_trial], [lost], sources, "Q", VDD)
+
+
 # PUSH-OUT
 def test_push_out_limit_either_side():
     reference = {"delay": 100e-12}

@@ -1,6 +1,7 @@
 """Decks, ngspice runs and tables for one cell at one corner."""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -32,6 +33,9 @@ MAX_STEP = 2e-12
 STEPS_PER_RAMP = 20
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# `rusage time` prints ngspice's analysis CPU time summed over the run so far
+ANALYSIS_TIME = "rusage time"
+_ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (.*)$", re.M)
 _ERROR = re.compile(r"^\s*(error|fatal)\b.*|could not find a valid modelname|singular matrix|"
                     r"timestep too small", re.I | re.M)
 
@@ -142,6 +146,7 @@ def deck(cell, corner, netlist, ports, trials, combined=None):
         for pin, level in state.items():
             lines.append(f"alter @v{pin.lower()}[pwl] = {pwl(level * vdd, level * vdd, None)}")
         lines.append("op")
+        lines.append(ANALYSIS_TIME)
         lines.append(f'echo "leakage {k} ' + " ".join(f"$&i({source})" for source in sources) + '"')
         lines.append("destroy all")
     lines.append(f"option gmin={TRAN_GMIN:g}")
@@ -160,6 +165,7 @@ def deck(cell, corner, netlist, ports, trials, combined=None):
             lines.append(f"alter cload_{output.lower()} = {trial['load_pf'] * 1e-12:.6g}")
         step = min(MAX_STEP, trial["ramp"] / STEPS_PER_RAMP)
         lines.append(f"tran {step:.6g} {trial['stop']:.6g} 0 {step:.6g}")
+        lines.append(ANALYSIS_TIME)
         lines.append(f"wrdata {trial['file']} {' '.join(vectors)}")
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
@@ -189,6 +195,35 @@ def run_ngspice(deck_path):
     if problem:
         raise CharError(f"ngspice reported '{problem.group(0).strip()}' in {folder}")
     return text, usage.ru_utime + usage.ru_stime, wall
+
+
+def analysis_seconds(text, count):
+    """CPU seconds of each analysis, from the running totals that follow each one in the log."""
+    found = _ANALYSIS.findall(text)
+    if len(found) != count:
+        raise CharError(f"ngspice printed {len(found)} analysis times for {count} analyses")
+    try:
+        totals = [float(value) for value in found]
+    except ValueError:
+        raise CharError(f"garbled analysis time in {found}") from None
+    seconds = []
+    for before, after in zip([0.0] + totals, totals):
+        if not math.isfinite(after) or after < before:
+            raise CharError(f"analysis time runs from {before} to {after} s")
+        seconds.append(after - before)
+    return seconds
+
+
+def tally(profile, kind, seconds, count=1):
+    """Adds trials and CPU seconds to a profile of {kind: {"trials", "cpu_s"}}."""
+    entry = profile.setdefault(kind, {"trials": 0, "cpu_s": 0.0})
+    entry["trials"] += count
+    entry["cpu_s"] += seconds
+    return profile
+
+
+def rounded(profile):
+    return {kind: {"trials": entry["trials"], "cpu_s": round(entry["cpu_s"], 2)} for kind, entry in profile.items()}
 
 
 def parse_leakage(text, count, sources):
@@ -315,6 +350,10 @@ def characterise(cell, corner, extracted=EXTRACTED, out=CHAR, combined=None):
         source_levels.update({f"v{pin.lower()}": level * corner.vdd for pin, level in state.items()})
         leak_by_state.append(leakage_power(by_source, source_levels))
     arcs, pins, leakage = measure(cell, corner, trials, leak_by_state, loads, folder)
+    seconds = analysis_seconds(log, len(states) + len(trials))
+    profile = tally({}, "leakage", sum(seconds[:len(states)]), len(states))
+    for trial, used in zip(trials, seconds[len(states):]):
+        tally(profile, "delay and slew tables" if trial["kind"] == "arc" else "capacitance", used)
 
     result = {
         "cell": cell.name,
@@ -330,7 +369,8 @@ def characterise(cell, corner, extracted=EXTRACTED, out=CHAR, combined=None):
         "leakage": leakage,
         "run": {"trials": len(trials), "ngspice_cpu_s": round(cpu, 2), "ngspice_wall_s": round(wall, 2),
                 "cpu_s": round(cpu + time.thread_time() - python_cpu, 2),
-                "wall_s": round(time.monotonic() - started, 2), "folder": str(folder)},
+                "wall_s": round(time.monotonic() - started, 2), "folder": str(folder),
+                "profile": rounded(profile)},
     }
     path = Path(out) / cell.name / f"{corner.name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)

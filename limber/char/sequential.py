@@ -8,6 +8,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import libparse
 from . import boolean, engine, waves
 from .engine import CharError
 
@@ -35,6 +36,10 @@ GAP = 0.5e-9                        # between the two edges of a power trial
 # an operating point solved from the state before it, which keeps the stored level.
 LEAKAGE_STOP = 1.0
 LEAKAGE_STEP = 0.1
+PROFILE_KINDS = {"clock_to_q": "delay and slew tables", "clock_power": "energy and capacitance",
+                 "data_power": "energy and capacitance", "mode_power": "energy and capacitance",
+                 "leakage": "leakage", "setup": "setup", "hold": "hold", "pulse_high": "pulse width",
+                 "pulse_low": "pulse width", "mode": "mode pin scan"}
 MAX_STEP = 10e-12                   # within 0.2 ps of a 1 ps step on a kit flip-flop's clock-to-Q
 PRINT_STEP = 1e-12
 
@@ -118,6 +123,7 @@ class Trial:
     stop: float
     info: dict = field(default_factory=dict)
     file: str = ""
+    cpu: float = 0.0                # analysis CPU seconds, once run
     max_step: float = MAX_STEP
     gmin: float = engine.TRAN_GMIN
 
@@ -364,9 +370,17 @@ def mode_passes(data, flop, output, trial, vdd, reference):
 
 
 class Search:
-    """Fixed-step bisection between a failing and a passing end; the answer is the passing bound."""
+    """Fixed-step bisection between a failing and a passing end; the answer is the passing bound.
 
-    def __init__(self, name, fail_end, pass_end, steps=SEARCH_STEPS):
+    Every simulated offset is kept, and a midpoint whose outcome follows from
+    them (a pass at or below it on the failing side, or a fail at or beyond it)
+    is taken without a trial. With pass and fail monotonic in the offset, the
+    answer is the bisection's own, whichever offsets were simulated. A guess
+    (the answer of an earlier run) names the two lattice points that the
+    bisection would end between, and they are simulated first.
+    """
+
+    def __init__(self, name, fail_end, pass_end, steps=SEARCH_STEPS, guess=None):
         if fail_end == pass_end:
             raise SearchError(f"{name}: both ends at {fail_end:.4g}")
         self.name = name
@@ -375,6 +389,16 @@ class Search:
         self.steps = steps
         self.done_steps = 0
         self.bracketed = False
+        self.direction = 1.0 if pass_end > fail_end else -1.0
+        self.lattice = abs(pass_end - fail_end) / 2 ** steps
+        self.guess = guess if guess is not None and self.inside(guess) else None
+        self.guessed = False
+        self.tried = set()
+        self.outcomes = {}              # offset: passed, for every simulated offset
+        self.monotonic = True
+
+    def inside(self, offset):
+        return min(self.fail_end, self.pass_end) < offset < max(self.fail_end, self.pass_end)
 
     def check_bracket(self, fail_end_passed, pass_end_passed):
         if fail_end_passed or not pass_end_passed:
@@ -383,6 +407,8 @@ class Search:
                 f"{'passes' if fail_end_passed else 'fails'}, the end at {self.pass_end * 1e12:.1f} ps "
                 f"{'passes' if pass_end_passed else 'fails'})")
         self.bracketed = True
+        self.learn(self.fail_end, False)
+        self.learn(self.pass_end, True)
 
     @property
     def done(self):
@@ -408,6 +434,90 @@ class Search:
         if not self.done:
             raise SearchError(f"{self.name}: stopped after {self.done_steps} of {self.steps} steps")
         return self.pass_end
+
+    # KNOWN OUTCOMES
+    def learn(self, offset, passed):
+        """Records a simulated offset; a pass on the failing side of a fail ends all inference."""
+        if not isinstance(passed, bool):
+            raise SearchError(f"{self.name}: outcome {passed!r} at {offset * 1e12:.2f} ps is not a pass or fail")
+        if self.outcomes.get(offset, passed) != passed:
+            raise SearchError(f"{self.name}: {offset * 1e12:.2f} ps both passed and failed")
+        self.outcomes[offset] = passed
+        passing = [self.direction * point for point, ok in self.outcomes.items() if ok]
+        failing = [self.direction * point for point, ok in self.outcomes.items() if not ok]
+        if passing and failing and min(passing) <= max(failing):
+            self.monotonic = False
+
+    def outcome(self, offset):
+        """True or False where the simulated offsets decide it, else None."""
+        if offset in self.outcomes:
+            return self.outcomes[offset]
+        if not self.monotonic:
+            return None
+        position = self.direction * offset
+        if any(ok and self.direction * point <= position for point, ok in self.outcomes.items()):
+            return True
+        if any(not ok and self.direction * point >= position for point, ok in self.outcomes.items()):
+            return False
+        return None
+
+    def advance(self):
+        """Takes every bisection step whose midpoint is decided already."""
+        while self.bracketed and not self.done:
+            passed = self.outcome(self.midpoint())
+            if passed is None:
+                return
+            self.update(passed)
+
+    def final_pair(self, guess):
+        """The failing and passing lattice points that the bisection ends on if the answer is guess."""
+        threshold = self.direction * (guess - self.direction * self.lattice / 2)
+        fail_end, pass_end = self.fail_end, self.pass_end
+        for _ in range(self.steps - self.done_steps):
+            middle = (fail_end + pass_end) / 2
+            if self.direction * middle >= threshold:
+                pass_end = middle
+            else:
+                fail_end = middle
+        return fail_end, pass_end
+
+    def first_offsets(self):
+        """The ends, or with a guess its lattice pair and the passing end; then the failing end if still needed."""
+        if self.guessed:
+            if self.fail_end in self.tried:
+                return []
+            self.tried.add(self.fail_end)
+            return [self.fail_end]
+        self.guessed = True
+        offsets = [self.fail_end, self.pass_end]
+        if self.guess is not None:
+            offsets = [self.pass_end] + [offset for offset in self.final_pair(self.guess) if offset != self.pass_end]
+        self.tried.update(offsets)
+        return offsets
+
+    def open(self, outcomes):
+        """Checks the bracket from the first offsets' outcomes; False while the failing end is still needed.
+
+        A failing point inside the bracket stands in for the failing end, which
+        then passes only if pass and fail are not monotonic.
+        """
+        if self.pass_end not in outcomes:
+            raise SearchError(f"{self.name}: the passing end was not simulated")
+        if self.fail_end in outcomes or not outcomes[self.pass_end]:
+            self.check_bracket(outcomes.get(self.fail_end, False), outcomes[self.pass_end])
+        elif all(outcomes.values()):
+            return False
+        self.bracketed = True
+        for offset, passed in outcomes.items():
+            self.learn(offset, passed)
+        return True
+
+    def next_offsets(self):
+        """Offsets to simulate in the next round: none once done."""
+        self.advance()
+        if self.done:
+            return []
+        return [self.midpoint()]
 
 
 def largest(values, what="edge"):
@@ -527,6 +637,14 @@ def mode_constraint(by_out_edge):
     return result
 
 
+def search_point(trial):
+    """The offset or width of a search trial."""
+    for key in ("offset", "width"):
+        if key in trial.info:
+            return trial.info[key]
+    raise CharError(f"{trial.kind} trial has no offset or width")
+
+
 def clip(data, window):
     """A window whose end is the trial's stop time, moved onto ngspice's last point."""
     start, stop = window
@@ -563,6 +681,7 @@ def deck(cell, corner, netlist, ports, trials, combined=None):
         for output in cell.outputs:
             lines.append(f"alter cload_{output.lower()} = {max(trial.load_pf, 1e-6) * 1e-12:.6g}")
         lines.append(f"tran {PRINT_STEP:.6g} {trial.stop:.6g} 0 {trial.max_step:.6g}")
+        lines.append(engine.ANALYSIS_TIME)
         lines.append(f"wrdata {trial.file} {' '.join(vectors)}")
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
@@ -577,8 +696,147 @@ def run_round(cell, corner, netlist, ports, trials, folder, name, combined=None)
         trial.file = f"trial_{k}.txt"
     text, sources = deck(cell, corner, netlist, ports, trials, combined)
     (round_folder / "char.sp").write_text(text)
-    _, cpu, wall = engine.run_ngspice(round_folder / "char.sp")
+    log, cpu, wall = engine.run_ngspice(round_folder / "char.sp")
+    for trial, seconds in zip(trials, engine.analysis_seconds(log, len(trials))):
+        trial.cpu = seconds
     return [waves.read(round_folder / trial.file) for trial in trials], sources, cpu, wall
+
+
+# FIRST ROUND
+def make_constraint_search(flop, kind, when, modes, data_edge, i, j, load_pf, guesses, late=0.0):
+    clock_slew, data_slew = CONSTRAINT_SLEWS_NS[i], CONSTRAINT_SLEWS_NS[j]
+    fail_end, pass_end = bracket(kind, clock_slew, data_slew, late)
+    search = Search(f"{kind} {data_edge} D at {when or 'any mode'}, CLK {clock_slew} ns, D {data_slew} ns",
+                    fail_end, pass_end, guess=guesses.get((kind, when, data_edge, i, j)))
+    search.info = {"kind": kind, "modes": modes, "when": when, "edge": data_edge, "i": i, "j": j}
+    search.make = (lambda offset: constraint_trial(flop, modes, kind, clock_slew, data_slew, data_edge, offset,
+                                                   load_pf, late))
+    return search
+
+
+def first_round(flop, conditions, loads, guesses):
+    """Tables, power, leakage, search ends and mode pin scans, the trials of the first ngspice run.
+
+    A flip-flop with mode pins has its setup searches returned apart, to be
+    placed once the tables show how much later each mode's latches close.
+    Returns the trials with the mode pin scan's last, the count before the
+    scan, the searches started, the setups left for later and the scan's
+    settings.
+    """
+    load = loads[CONSTRAINT_LOAD]
+    first = []
+    searches = []
+    later = []
+    for when, modes in conditions:
+        label = when or "any mode"
+        for out_edge in ("rise", "fall"):
+            for i, slew in enumerate(engine.SLEW_INDEX_NS):
+                for j, load_pf in enumerate(loads):
+                    trial = clock_to_q_trial(flop, modes, slew, load_pf, out_edge)
+                    trial.info.update(modes=modes, i=i, j=j)
+                    first.append(trial)
+        for slew in engine.SLEW_INDEX_NS:
+            for level in (0, 1):
+                trial = clock_power_trial(flop, modes, slew, level, load)
+                trial.info["modes"] = modes
+                first.append(trial)
+                trial = data_power_trial(flop, modes, slew, level, load)
+                trial.info["modes"] = modes
+                first.append(trial)
+        for clock_level, data_level, state in itertools.product((0, 1), repeat=3):
+            trial = leakage_trial(flop, modes, clock_level, data_level, state)
+            trial.info["modes"] = modes
+            first.append(trial)
+        for kind in ("setup", "hold"):
+            for data_edge in ("rise", "fall"):
+                for i in range(len(CONSTRAINT_SLEWS_NS)):
+                    for j in range(len(CONSTRAINT_SLEWS_NS)):
+                        search = make_constraint_search(flop, kind, when, modes, data_edge, i, j, load, guesses)
+                        if kind == "setup" and flop.modes:
+                            later.append(search)
+                        else:
+                            searches.append(search)
+        pulse_slew = CONSTRAINT_SLEWS_NS[PULSE_SLEW]
+        for kind in ("pulse_high", "pulse_low"):
+            for new in (1, 0):
+                fail_end, pass_end = bracket(kind, pulse_slew, None)
+                search = Search(f"{kind} to Q = {new} at {label}", fail_end, pass_end,
+                                guess=guesses.get((kind, when)))
+                search.info = {"kind": kind, "modes": modes, "edge": "rise" if new else "fall"}
+                search.make = (lambda width, k=kind, m=modes, n=new:
+                               pulse_trial(flop, m, k, pulse_slew, n, width, load))
+                searches.append(search)
+    for search in searches:
+        for offset in search.first_offsets():
+            trial = search.make(offset)
+            trial.info["search"] = search
+            first.append(trial)
+    scan, mode_settings = [], None
+    if flop.modes:
+        scan, mode_settings = mode_pin_plan(flop, loads)
+        for slew in engine.SLEW_INDEX_NS:
+            for level in (0, 1):
+                trial = mode_power_trial(flop, mode_settings["pin"], slew, level, load)
+                trial.info["modes"] = {}
+                first.append(trial)
+    return first + scan, len(first), searches, later, mode_settings
+
+
+def leakage_by_state(name, trials, data, sources, output, vdd):
+    """Leakage power in W of each leakage trial, by its sorted state; Q must have kept the state."""
+    leakage = {}
+    for trial, wave in zip(trials, data):
+        if trial.kind != "leakage":
+            continue
+        currents = final_currents(wave, sources)
+        levels = {"vvpwr": vdd, "vvgnd": 0.0, "vvpb": vdd, "vvnb": 0.0}
+        levels.update({f"v{pin.lower()}": level * vdd for pin, level in trial.info["state"].items() if pin != "IQ"})
+        if final_level(wave, output, vdd) != trial.info["state"]["IQ"]:
+            raise CharError(f"{name}: leakage trial did not hold IQ = {trial.info['state']['IQ']}")
+        leakage[tuple(sorted(trial.info["state"].items()))] = engine.leakage_power(currents, levels)
+    return leakage
+
+
+# EARLIER ANSWERS
+LIBRARY = Path("lib")
+
+
+def earlier_answers(cell_name, corner_name, flop, library=LIBRARY):
+    """Setup, hold and pulse widths of a cell in a committed Liberty, in s, as guesses for its searches.
+
+    Keys are (kind, when, data edge, clock slew index, data slew index) and
+    (pulse kind, when). A library, cell or table that is not there gives no
+    guess, and a file that does not parse is an error.
+    """
+    if library is None:
+        return {}
+    path = Path(library) / f"limber_{corner_name}.lib"
+    if not path.is_file():
+        return {}
+    try:
+        cells = [group for group in libparse.read(path).all("cell") if group.args[:1] == [cell_name]]
+        answers = {}
+        for cell in cells:
+            for pin in cell.all("pin"):
+                for timing in pin.all("timing"):
+                    kind = timing.attributes.get("timing_type")
+                    when = timing.attributes.get("when", "")
+                    if pin.args[:1] == [flop.data] and kind in ("setup_rising", "hold_rising"):
+                        for edge in ("rise", "fall"):
+                            group = timing.one(f"{edge}_constraint")
+                            index = [libparse.numbers(group.get(name)[0])[0] for name in ("index_1", "index_2")]
+                            values = libparse.numbers(group.get("values")[0])
+                            if index != [CONSTRAINT_SLEWS_NS] * 2 or [len(row) for row in values] != [2, 2]:
+                                continue
+                            for i, j in itertools.product(range(2), repeat=2):
+                                answers[(kind[:-len("_rising")], when, edge, i, j)] = values[i][j] * 1e-9
+                    elif pin.args[:1] == [flop.clock] and kind == "min_pulse_width":
+                        for edge, pulse in (("rise", "pulse_high"), ("fall", "pulse_low")):
+                            answers[(pulse, when)] = libparse.numbers(
+                                timing.one(f"{edge}_constraint").get("values")[0])[0][0] * 1e-9
+    except libparse.ParseError as error:
+        raise CharError(f"{path}: {error}") from None
+    return answers
 
 
 # CHARACTERISATION
@@ -610,7 +868,7 @@ def mode_pin_plan(flop, loads):
     return trials, settings
 
 
-def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, combined=None):
+def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, combined=None, library=LIBRARY):
     flop = cell.flop
     if flop is None:
         raise CharError(f"{cell.name} is not a flip-flop")
@@ -632,8 +890,10 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
     vdd = corner.vdd
     loads = engine.load_index(cell.max_load_pf)
     load = loads[CONSTRAINT_LOAD]
+    guesses = earlier_answers(cell.name, corner.name, flop, library)
     cpu = wall = 0.0
     rounds = 0
+    profile = {}
 
     def run(trials, name):
         nonlocal cpu, wall, rounds
@@ -641,90 +901,21 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
         cpu += used
         wall += took
         rounds += 1
+        for trial in trials:
+            engine.tally(profile, PROFILE_KINDS[trial.kind], trial.cpu)
         return data, sources
 
     def constraint_search(kind, when, modes, data_edge, i, j, late=0.0):
-        clock_slew, data_slew = CONSTRAINT_SLEWS_NS[i], CONSTRAINT_SLEWS_NS[j]
-        fail_end, pass_end = bracket(kind, clock_slew, data_slew, late)
-        search = Search(f"{kind} {data_edge} D at {when or 'any mode'}, CLK {clock_slew} ns, D {data_slew} ns",
-                        fail_end, pass_end)
-        search.info = {"kind": kind, "modes": modes, "when": when, "edge": data_edge, "i": i, "j": j}
-        search.make = (lambda offset: constraint_trial(flop, modes, kind, clock_slew, data_slew, data_edge, offset,
-                                                       load, late))
-        return search
+        return make_constraint_search(flop, kind, when, modes, data_edge, i, j, load, guesses, late)
 
-    # FIRST ROUND: TABLES, POWER, LEAKAGE, SEARCH ENDS AND MODE PIN SCANS
-    # A flip-flop with mode pins has its setup ends simulated in the next
-    # round, once the tables show how much later each mode's latches close.
-    first = []
-    searches = []
-    later = []
-    for when, modes in conditions:
-        label = when or "any mode"
-        for out_edge in ("rise", "fall"):
-            for i, slew in enumerate(engine.SLEW_INDEX_NS):
-                for j, load_pf in enumerate(loads):
-                    trial = clock_to_q_trial(flop, modes, slew, load_pf, out_edge)
-                    trial.info.update(modes=modes, i=i, j=j)
-                    first.append(trial)
-        for slew in engine.SLEW_INDEX_NS:
-            for level in (0, 1):
-                trial = clock_power_trial(flop, modes, slew, level, load)
-                trial.info["modes"] = modes
-                first.append(trial)
-                trial = data_power_trial(flop, modes, slew, level, load)
-                trial.info["modes"] = modes
-                first.append(trial)
-        for clock_level, data_level, state in itertools.product((0, 1), repeat=3):
-            trial = leakage_trial(flop, modes, clock_level, data_level, state)
-            trial.info["modes"] = modes
-            first.append(trial)
-        for kind in ("setup", "hold"):
-            for data_edge in ("rise", "fall"):
-                for i, clock_slew in enumerate(CONSTRAINT_SLEWS_NS):
-                    for j, data_slew in enumerate(CONSTRAINT_SLEWS_NS):
-                        search = constraint_search(kind, when, modes, data_edge, i, j)
-                        if kind == "setup" and flop.modes:
-                            later.append(search)
-                        else:
-                            searches.append(search)
-        pulse_slew = CONSTRAINT_SLEWS_NS[PULSE_SLEW]
-        for kind in ("pulse_high", "pulse_low"):
-            for new in (1, 0):
-                fail_end, pass_end = bracket(kind, pulse_slew, None)
-                search = Search(f"{kind} to Q = {new} at {label}", fail_end, pass_end)
-                search.info = {"kind": kind, "modes": modes, "edge": "rise" if new else "fall"}
-                search.make = (lambda width, k=kind, m=modes, n=new:
-                               pulse_trial(flop, m, k, pulse_slew, n, width, load))
-                searches.append(search)
-    for search in searches:
-        for end in (search.fail_end, search.pass_end):
-            trial = search.make(end)
-            trial.info["search"] = search
-            first.append(trial)
-    scan, mode_settings = [], None
-    if flop.modes:
-        scan, mode_settings = mode_pin_plan(flop, loads)
-        for slew in engine.SLEW_INDEX_NS:
-            for level in (0, 1):
-                trial = mode_power_trial(flop, mode_settings["pin"], slew, level, load)
-                trial.info["modes"] = {}
-                first.append(trial)
-    data, sources = run(first + scan, "round_0")
-    scan_data = data[len(first):]
-    data = data[:len(first)]
+    trials, count, searches, later, mode_settings = first_round(flop, conditions, loads, guesses)
+    data, sources = run(trials, "round_0")
+    first, scan = trials[:count], trials[count:]
+    scan_data = data[count:]
+    data = data[:count]
 
     # LEAKAGE FIRST, SO THAT ENERGIES CAN DROP IT
-    leakage = {}
-    for trial, wave in zip(first, data):
-        if trial.kind != "leakage":
-            continue
-        currents = final_currents(wave, sources)
-        levels = {"vvpwr": vdd, "vvgnd": 0.0, "vvpb": vdd, "vvnb": 0.0}
-        levels.update({f"v{pin.lower()}": level * vdd for pin, level in trial.info["state"].items() if pin != "IQ"})
-        if final_level(wave, output, vdd) != trial.info["state"]["IQ"]:
-            raise CharError(f"{cell.name}: leakage trial did not hold IQ = {trial.info['state']['IQ']}")
-        leakage[tuple(sorted(trial.info["state"].items()))] = engine.leakage_power(currents, levels)
+    leakage = leakage_by_state(cell.name, first, data, sources, output, vdd)
 
     def leak(state):
         key = tuple(sorted(state.items()))
@@ -741,9 +932,7 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
         if trial.kind == "leakage":
             continue
         if "search" in trial.info:
-            search = trial.info["search"]
-            ends.setdefault(id(search), {})[trial.info.get("offset", trial.info.get("width"))] = \
-                clock_to_q(wave, flop, output, trial, vdd)
+            ends.setdefault(id(trial.info["search"]), {})[search_point(trial)] = clock_to_q(wave, flop, output, trial, vdd)
             continue
         modes = trial.info["modes"]
         if trial.kind == "mode_power":
@@ -787,15 +976,15 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
 
     def settle(search):
         found = ends.get(id(search), {})
-        if set(found) != {search.fail_end, search.pass_end}:
-            raise CharError(f"{search.name}: the ends were not both simulated")
+        if search.pass_end not in found:
+            raise CharError(f"{search.name}: the passing end was not simulated")
         reference = found[search.pass_end]
         if reference is None:
             raise SearchError(f"{search.name}: Q did not take the expected level at the passing end "
                               f"({search.pass_end * 1e12:.1f} ps), so there is no reference clock-to-Q")
         search.reference = reference
-        search.check_bracket(passes(found[search.fail_end], reference), passes(reference, reference))
         search.judge = (lambda wave, trial: passes(clock_to_q(wave, flop, output, trial, vdd), search.reference))
+        search.open({offset: passes(result, reference) for offset, result in found.items()})
 
     for search in searches:
         settle(search)
@@ -857,32 +1046,37 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
             mode_pin["scan"].setdefault(pin_edge, {})[out_edge] = points
 
     # BISECTION ROUNDS
-    # A search whose ends are not simulated yet runs them in this round and
-    # starts bisecting in the next.
+    # A search whose ends are not simulated yet runs them, with its guess's
+    # pair, in this round and starts bisecting in the next.
     everything = searches + late_setups + window_search_list
     step = 0
-    while not all(search.done for search in everything):
-        step += 1
+    while True:
         trials = []
         for search in everything:
-            if search.done:
-                continue
-            for offset in ((search.fail_end, search.pass_end) if not search.bracketed else (search.midpoint(),)):
+            for offset in (search.next_offsets() if search.bracketed else search.first_offsets()):
                 trial = search.make(offset)
                 trial.info["search"] = search
                 trials.append(trial)
+        if not trials:
+            break
+        step += 1
+        if step > SEARCH_STEPS + 2:
+            raise SearchError(f"{cell.name}: searches still open after {SEARCH_STEPS + 2} rounds")
         data, _ = run(trials, f"round_{step}")
         opened = []
         for trial, wave in zip(trials, data):
             search = trial.info["search"]
             if search.bracketed:
-                search.update(search.judge(wave, trial))
+                search.learn(search_point(trial), search.judge(wave, trial))
             else:
-                ends.setdefault(id(search), {})[trial.info["offset"]] = clock_to_q(wave, flop, output, trial, vdd)
+                ends.setdefault(id(search), {})[search_point(trial)] = clock_to_q(wave, flop, output, trial, vdd)
                 if search not in opened:
                     opened.append(search)
         for search in opened:
             settle(search)
+    open_searches = [search.name for search in everything if not search.done]
+    if open_searches:
+        raise SearchError(f"{cell.name}: no answer from {', '.join(open_searches)}")
 
     # RESULTS
     whens = {tuple(sorted(modes.items())): when for when, modes in conditions}
@@ -976,12 +1170,12 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
         "leakage": leakage_out,
         "run": {"rounds": rounds, "searches": len(everything), "ngspice_cpu_s": round(cpu, 2),
                 "ngspice_wall_s": round(wall, 2), "cpu_s": round(cpu + time.thread_time() - python_cpu, 2),
-                "wall_s": round(time.monotonic() - started, 2), "folder": str(folder)},
+                "wall_s": round(time.monotonic() - started, 2), "folder": str(folder),
+                "profile": engine.rounded(profile)},
     }
     if mode_pin:
         result["mode_pin"] = mode_pin
-    result["run"]["trials"] = (len(first) + len(scan) + 2 * len(late_setups)
-                               + sum(search.steps for search in everything))
+    result["run"]["trials"] = sum(entry["trials"] for entry in profile.values())
     path = Path(out) / cell.name / f"{corner.name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1) + "\n")

@@ -33,7 +33,7 @@ committed views with the next build.
 |---|---|
 | `make lib` | extraction, characterisation and Liberty in `build/lib/` |
 | `make block` | the routed block in `build/block/` |
-| `make bench-char` | characterises limber_inv_1 and limber_dff_1 and prints their CPU and wall seconds with the core count |
+| `make bench-char` | characterises every cell at the CI pair and prints, for each cell and corner, the trials and CPU seconds of each kind of measurement beside `doc/bench_char_before.json`, with the core count |
 | `make char-kit` | extracts the kit's cells named in `signoff/kit.toml` from the kit's GDS and measures them on our bench |
 | `make clocking-study` | runs the clocking variants of limber_sdcff_1 on the schematic at both corners of the CI pair (sdc_gain, hold, the sdc_shift chain, sdc_toggle and the energy a cycle) and writes the choice to `doc/datasheet/clocking.json` (not part of CI) |
 | `python3 -m limber.shift` | the sdc_shift chain of three extracted limber_sdcff_1 at ff_n40C_1v98 by default (`--process`, `--vdd`, `--temp`, `--skew-ps` for others), in a run folder of each skew under `build/shift` (not part of CI) |

@@ -31,6 +31,8 @@ Vnb vnb 0 0
 Vclk clk 0 PWL(0 0 0.2n 0 {0.2n+ramp} {vdd} 0.6n {vdd} {0.6n+ramp} 0 {edge_at-ramp/2} 0 {edge_at+ramp/2} {vdd})
 Vd d 0 PWL(0 0 1 0)
 
+.option klu
+
 .control
 * Every search value lives in the const plot, and each run's plot is
 * destroyed once its delay is copied out.

@@ -33,7 +33,7 @@ Vclk clk 0 PWL(0 0 0.2n 0 {0.2n+ramp} {vdd} 1.0n {vdd} {1.0n+ramp} 0 {edge_at-ra
 Vd d 0 PWL(0 0 1 0)
 Vsdc sdc 0 {vdd}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 * Every search value lives in the const plot, and each run's plot is

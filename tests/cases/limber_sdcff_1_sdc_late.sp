@@ -29,7 +29,7 @@ Vclk clk 0 PWL(0 0 0.1n 0 {0.1n+ramp} {vdd} 0.9n {vdd} {0.9n+ramp} 0 {edge_at-ra
 Vd d 0 PWL(0 {vdd} 1.0n {vdd} {1.0n+ramp} 0)
 Vsdc sdc 0 PWL(0 {vdd} {sdc_at-ramp/2} {vdd} {sdc_at+ramp/2} 0)
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .csparam vdd={vdd}
 
 .control

@@ -31,12 +31,14 @@ def test_guessed_search_gives_the_bisection_answer(tmp_path, kind="setup", edge=
         result = judged(cell, corner, plain, [middle], tmp_path, f"step_{plain.done_steps}")[middle]
         plain.update(sequential.passes(result, reference))
 
-    # the same search from a guess a few ps off, in the characteriser's rounds
+    # the same search from a guess a few ps off, in the characteriser's rounds, with the
+    # passing end simulated again for its own reference
     guessed = sequential.make_constraint_search(cell.flop, kind, "", {}, edge, 0, 0, load,
                                                 {(kind, "", edge, 0, 0): plain.value + error_ps * 1e-12})
     found = judged(cell, corner, guessed, guessed.first_offsets(), tmp_path, "guess")
-    while not guessed.open({offset: sequential.passes(result, found[guessed.pass_end])
-                            for offset, result in found.items()}):
+    own = found[guessed.pass_end]
+    while not guessed.open({offset: sequential.passes(result, own) for offset, result in found.items()},
+                           {offset: sequential.push_out_of(result, own) for offset, result in found.items()}):
         found.update(judged(cell, corner, guessed, guessed.first_offsets(), tmp_path, "failing_end"))
     rounds = 0
     while not guessed.done:
@@ -44,6 +46,6 @@ def test_guessed_search_gives_the_bisection_answer(tmp_path, kind="setup", edge=
         offsets = guessed.next_offsets()
         found = judged(cell, corner, guessed, offsets, tmp_path, f"round_{rounds}")
         for offset, result in found.items():
-            guessed.learn(offset, sequential.passes(result, reference))
+            guessed.learn(offset, *sequential.judged(result, own))
     assert guessed.value == plain.value
     assert rounds < plain.steps

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from limber.char import corners, describe, engine, sequential, waves
@@ -81,24 +83,30 @@ def test_search_needs_two_ends():
 
 
 # SEARCH WITH A GUESS
-def drive(threshold, guess=None, fail_end=-0.2e-9, pass_end=0.5e-9, steps=10, passes=None):
+def drive(threshold, guess=None, fail_end=-0.2e-9, pass_end=0.5e-9, steps=10, passes=None, push_out=None):
     """Runs a search as the characteriser's rounds do; returns it and the offsets simulated."""
     passes = passes or (lambda offset: offset >= threshold)
+    push_out = push_out or (lambda offset: None)
     search = Search("test", fail_end, pass_end, steps, guess=guess)
     simulated = search.first_offsets()
     outcomes = {offset: passes(offset) for offset in simulated}
-    while not search.open(outcomes):
+    while not search.open(outcomes, {offset: push_out(offset) for offset in outcomes}):
         offsets = search.first_offsets()
         simulated += offsets
         outcomes.update({offset: passes(offset) for offset in offsets})
-    for _ in range(steps + 2):
+    for _ in range(steps + 2 + sequential.PREDICTIONS):
         offsets = search.next_offsets()
         if not offsets:
             break
         simulated += offsets
         for offset in offsets:
-            search.learn(offset, passes(offset))
+            search.learn(offset, passes(offset), push_out(offset))
     return search, simulated
+
+
+def exponential(crossing, tau=20e-12):
+    """A push-out falling from the failing side, 10% at crossing, with no capture 150 ps short of it."""
+    return lambda offset: None if offset < crossing - 150e-12 else 0.1 * math.exp(-(offset - crossing) / tau)
 
 
 @pytest.mark.parametrize("threshold", [0.0731e-9, -0.1502e-9, 0.4913e-9])
@@ -123,6 +131,38 @@ def test_search_without_guess_simulates_each_midpoint():
     search, simulated = drive(0.0731e-9)
     assert search.value == plain.value
     assert len(simulated) == 2 + 10
+
+
+@pytest.mark.parametrize("crossing", [0.0731e-9, -0.0417e-9, 0.3309e-9])
+@pytest.mark.parametrize("guess_error", [None, 40e-12])
+def test_push_out_predictions_keep_the_answer(crossing, guess_error):
+    plain = run_search(crossing)
+    guess = None if guess_error is None else plain.value + guess_error
+    search, simulated = drive(crossing, guess=guess, push_out=exponential(crossing))
+    assert search.value == plain.value
+    assert len(simulated) < 2 + 10
+
+
+def test_prediction_from_the_two_points_nearest_ten_percent():
+    curve = exponential(0.0731e-9)
+    offsets = [0.02e-9, 0.06e-9, 0.09e-9, 0.2e-9]
+    for order in (offsets, list(reversed(offsets))):
+        search = Search("predict", -0.2e-9, 0.5e-9)
+        for offset in order:
+            search.learn(offset, offset >= 0.0731e-9, curve(offset))
+        assert search.predict() == pytest.approx(0.0731e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.06e-9, 0.2)],                               # one point
+    [(0.06e-9, 0.05), (0.09e-9, 0.2)],              # rising towards the passing side
+    [(0.06e-9, 1e-4), (0.09e-9, 1e-5)],             # both under the fitted span
+    [(0.01e-9, 0.01), (0.02e-9, 0.005)]])           # crossing outside the bracket
+def test_no_prediction(points):
+    search = Search("none", 0.0, 0.5e-9)
+    for offset, push_out in points:
+        search.push_outs[offset] = push_out
+    assert search.predict() is None
 
 
 def test_guess_outside_the_bracket_is_dropped():

@@ -18,6 +18,8 @@ PULSE_SLEW = 0                      # index into CONSTRAINT_SLEWS_NS of the puls
 CONSTRAINT_LOAD = 2                 # load index of the constraint, pulse and power trials
 PUSH_OUT = 0.10                     # clock-to-Q growth that marks a constraint
 SEARCH_STEPS = 10
+PREDICTIONS = 3                     # lattice pairs a search may take from its own push-out curve
+PREDICTION_RANGE = (0.003, 3.0)     # push-outs fit to find the 10% point
 
 # MODE PIN CONSTRAINTS
 MODE_SCAN = [k * 20e-12 for k in range(-15, 16)]   # mode pin edge from the CLK 50% point
@@ -350,6 +352,18 @@ def passes(result, reference, push_out=PUSH_OUT):
     return result["delay"] <= (1 + push_out) * reference["delay"]
 
 
+def push_out_of(result, reference):
+    """Clock-to-Q over the reference's, less 1; None where Q missed its level."""
+    if result is None:
+        return None
+    return result["delay"] / reference["delay"] - 1
+
+
+def judged(result, reference):
+    """A search trial's outcome and push-out."""
+    return passes(result, reference), push_out_of(result, reference)
+
+
 def stays(data, output, result, vdd, thresholds=engine.THRESHOLDS):
     """True when Q, once through 50% on the way to its new level, never crosses back."""
     values = data[f"v({output.lower()})"]
@@ -395,6 +409,8 @@ class Search:
         self.guessed = False
         self.tried = set()
         self.outcomes = {}              # offset: passed, for every simulated offset
+        self.push_outs = {}             # offset: clock-to-Q over the reference, less 1
+        self.predictions = 0
         self.monotonic = True
 
     def inside(self, offset):
@@ -436,8 +452,13 @@ class Search:
         return self.pass_end
 
     # KNOWN OUTCOMES
-    def learn(self, offset, passed):
-        """Records a simulated offset; a pass on the failing side of a fail ends all inference."""
+    def learn(self, offset, passed, push_out=None):
+        """Records a simulated offset and its clock-to-Q push-out, if any.
+
+        A pass on the failing side of a fail ends all inference.
+        """
+        if push_out is not None:
+            self.push_outs[offset] = push_out
         if not isinstance(passed, bool):
             raise SearchError(f"{self.name}: outcome {passed!r} at {offset * 1e12:.2f} ps is not a pass or fail")
         if self.outcomes.get(offset, passed) != passed:
@@ -495,7 +516,7 @@ class Search:
         self.tried.update(offsets)
         return offsets
 
-    def open(self, outcomes):
+    def open(self, outcomes, push_outs=None):
         """Checks the bracket from the first offsets' outcomes; False while the failing end is still needed.
 
         A failing point inside the bracket stands in for the failing end, which
@@ -506,17 +527,46 @@ class Search:
         if self.fail_end in outcomes or not outcomes[self.pass_end]:
             self.check_bracket(outcomes.get(self.fail_end, False), outcomes[self.pass_end])
         elif all(outcomes.values()):
+            self.push_outs.update({offset: p for offset, p in (push_outs or {}).items() if p is not None})
             return False
         self.bracketed = True
         for offset, passed in outcomes.items():
-            self.learn(offset, passed)
+            self.learn(offset, passed, (push_outs or {}).get(offset))
         return True
 
+    def predict(self, target=PUSH_OUT, span=PREDICTION_RANGE):
+        """Where the push-out reaches target, on a line through log push-out of the two nearest points.
+
+        None when fewer than two points lie in span, the line does not fall
+        towards the passing side, or the crossing lies outside the bracket.
+        """
+        points = sorted((abs(math.log(p / target)), offset, p) for offset, p in self.push_outs.items()
+                        if span[0] < p < span[1])
+        if len(points) < 2:
+            return None
+        (_, first, low), (_, second, high) = points[:2]
+        slope = (math.log(high) - math.log(low)) / (second - first)
+        if self.direction * slope >= 0:
+            return None
+        crossing = first + (math.log(target) - math.log(low)) / slope
+        return crossing if self.inside(crossing) else None
+
     def next_offsets(self):
-        """Offsets to simulate in the next round: none once done."""
+        """Offsets to simulate in the next round: none once done.
+
+        While its push-outs allow, a search simulates the lattice pair about
+        their predicted 10% point, and otherwise the next midpoint.
+        """
         self.advance()
         if self.done:
             return []
+        crossing = self.predict() if self.predictions < PREDICTIONS else None
+        if crossing is not None:
+            pair = self.final_pair(crossing + self.direction * self.lattice / 2)
+            unknown = [offset for offset in pair if self.outcome(offset) is None]
+            if unknown:
+                self.predictions += 1
+                return unknown
         return [self.midpoint()]
 
 
@@ -983,8 +1033,9 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
             raise SearchError(f"{search.name}: Q did not take the expected level at the passing end "
                               f"({search.pass_end * 1e12:.1f} ps), so there is no reference clock-to-Q")
         search.reference = reference
-        search.judge = (lambda wave, trial: passes(clock_to_q(wave, flop, output, trial, vdd), search.reference))
-        search.open({offset: passes(result, reference) for offset, result in found.items()})
+        search.judge = (lambda wave, trial: judged(clock_to_q(wave, flop, output, trial, vdd), search.reference))
+        search.open({offset: passes(result, reference) for offset, result in found.items()},
+                    {offset: push_out_of(result, reference) for offset, result in found.items()})
 
     for search in searches:
         settle(search)
@@ -1040,8 +1091,8 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
                 search.make = (lambda offset, p=pin_edge, e=out_edge: mode_trial(
                     flop, pin, p, mode_settings["clock_slew_ns"], MODE_PIN_SLEW_NS, e, offset,
                     mode_settings["load_pf"]))
-                search.judge = (lambda wave, trial, e=out_edge: mode_passes(
-                    wave, flop, output, trial, vdd, {"delay": references[e][1]})[0])
+                search.judge = (lambda wave, trial, e=out_edge: (mode_passes(
+                    wave, flop, output, trial, vdd, {"delay": references[e][1]})[0], None))
             window_search_list += found
             mode_pin["scan"].setdefault(pin_edge, {})[out_edge] = points
 
@@ -1067,7 +1118,7 @@ def characterise(cell, corner, extracted=engine.EXTRACTED, out=engine.CHAR, comb
         for trial, wave in zip(trials, data):
             search = trial.info["search"]
             if search.bracketed:
-                search.learn(search_point(trial), search.judge(wave, trial))
+                search.learn(search_point(trial), *search.judge(wave, trial))
             else:
                 ends.setdefault(id(search), {})[search_point(trial)] = clock_to_q(wave, flop, output, trial, vdd)
                 if search not in opened:

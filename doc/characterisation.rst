@@ -161,7 +161,7 @@ of the 10% push-out, and if that end fails, the search stops the
 characterisation with an error.
 
 The answer of a 10-step bisection is one of the 1,025 points that split the
-bracket into 1,024 equal steps (0.7 to 2.6 ps), the passing one of the two
+bracket into 1,024 equal steps (0.9 to 2.6 ps), the passing one of the two
 neighbours between which pass turns to fail. We use that to save trials
 without moving any answer:
 
@@ -179,18 +179,28 @@ without moving any answer:
   The failing end is then not simulated, because a failing point inside the
   bracket stands in for it. Otherwise the failing end runs in the next round
   and the bisection goes on from what is known.
+- Without a right guess, a search fits a line to the logarithm of the
+  clock-to-Q push-out of the two simulated points nearest 10% (of those
+  between 0.3% and 300%), and simulates the lattice pair about where that line
+  crosses 10%, up to three times. Otherwise, and after that, it simulates the
+  next midpoint. The Liberty holds only the worse Q edge of each pulse width,
+  so the other edge's search starts from a guess above its answer and goes on
+  this way.
 - A wrong or missing guess costs trials and never changes the answer, as long
   as pass and fail change once along the offset, which a bisection assumes as
-  well. A cell that is new, or whose Liberty is missing, gets no guess and
-  runs the whole bisection. The Liberty holds only the worse Q edge of each
-  pulse width, so the other edge's search starts from a guess above its answer.
+  well. A cell that is new, or whose Liberty is missing, starts without a
+  guess.
 
 We ran ``python3 -m limber.char`` with the old bisection and with this one on
 the same netlists (the sources of ``9a050dc`` with the CPU profile added, then
 this change): every figure of the four cells' JSON results, at both corners,
 was bit for bit the same. ``tests/test_sequential.py`` drives a search with a
-right guess, with guesses from 37 ps low to 45 ps high, without a guess and
-with a falling bracket, and each must give the plain bisection's answer.
+right guess, with guesses from 37 ps low to 45 ps high, without a guess, with
+a push-out curve to predict from and with a falling bracket, and each must
+give the plain bisection's answer. ``tests/test_search_crosscheck.py`` runs a
+setup search of limber_dff_1's schematic at tt both ways in ngspice, the plain
+bisection a round a step and the new search from a guess 3 ps high, and the
+two answers must be equal.
 
 In a cell with mode pins the failing end of each setup search moves out by
 how much later that mode's clock-to-Q is than the fastest mode's, at the same
@@ -320,14 +330,12 @@ finds no missing arc, so an SDC pin without a constraint is accepted.
 Cost
 ~~~~
 
-A corner of limber_sdcff_1 runs 770 trials in 12 rounds, and the scan is 124
-of the 338 trials of round 0. In the ``make update-views`` run that wrote the
-Liberty committed at ``0e31e29`` (8 workers on 8 cores, KLU in every deck) the
-extracted cell took 560 CPU-s at tt and 557 CPU-s at ss, against 108 and
-105 CPU-s for limber_dff_1's 318 trials. Both modes double the trials of
-limber_dff_1, and an extracted trial of limber_sdcff_1 costs about 0.73 CPU-s
-against 0.33 CPU-s for limber_dff_1, because its netlist is larger. The CI
-budget note gives the time on 2 cores.
+A corner of limber_sdcff_1 runs about 440 trials (770 with the plain
+bisection), and the scan is 124 of them. Both modes double the trials of
+limber_dff_1 (about 150, 318 before), and an extracted trial of
+limber_sdcff_1 costs two to three times one of limber_dff_1, because its
+netlist is larger. The Cost section below and the CI budget note give the
+measured times.
 
 Setup two ways
 --------------
@@ -388,6 +396,69 @@ a hand calculation from the supply charge that the deck measures.
 Cost
 ----
 
-``make bench-char`` characterises limber_inv_1 at both corners and prints
-the CPU and wall seconds of each run and the core count. The measured
-figures are in the CI budget note.
+``make bench-char`` characterises every cell at the CI pair and prints, for
+each cell and corner, the trials and the CPU seconds of each kind of
+measurement beside ``doc/bench_char_before.json``, with the core count.
+ngspice prints its running analysis CPU time after each transient
+(``rusage time``), and the differences are summed by kind. What remains of a
+run's CPU time (loading models once a round, writing and reading the
+waveforms) is printed as other. ``doc/bench_char_before.json`` was written by
+``python3 -m limber.char.bench --record`` from a run of the plain bisection
+with this profile added, and names that run.
+
+The profile chose what to change. With the plain bisection, the setup, hold
+and pulse width searches took 67% of limber_sdcff_1's CPU time and 70% of
+limber_dff_1's, and leakage under 1%, so the searches were changed and the
+leakage transient was left as it is. The tables, the energy trials and the
+SDC scan are unchanged. The late failing ends of the setup searches with a
+mode pin come from the tables, and the searches' lattice with them, so any
+change to the table trials would move those setups by up to a lattice step
+(0.9 to 2.6 ps) against the committed Liberty.
+
+On 2 cores each (``taskset -c 0,1`` for the plain bisection at ``9a050dc``
+and ``taskset -c 2,3`` for this one at ``cfd5e98``, both as
+``python3 -m limber.char --jobs 2`` on the same extracted netlists, run side
+by side), the JSON results of all four cells were equal figure for figure,
+and:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Trials before
+     - Trials after
+     - CPU-s before
+     - CPU-s after
+   * - limber_sdcff_1
+     - tt_025C_1v80
+     - 770
+     - 443
+     - 783.3
+     - 453.6
+   * - limber_sdcff_1
+     - ss_n40C_1v62
+     - 770
+     - 440
+     - 766.2
+     - 446.4
+   * - limber_dff_1
+     - tt_025C_1v80
+     - 318
+     - 149
+     - 112.1
+     - 59.1
+   * - limber_dff_1
+     - ss_n40C_1v62
+     - 318
+     - 153
+     - 116.7
+     - 57.3
+
+The stage took 933.5 s before and 549.7 s after. CPU seconds on this machine
+moved by up to a factor of two between runs of the same trials (the SDC scan
+of limber_sdcff_1 at tt took 57.3 CPU-s in the profile run and 107.7 CPU-s in
+the run above, and 106.9 CPU-s when run again alone), so we compare runs made
+side by side and count trials. The plan's aim of 150 CPU-s a corner for
+limber_sdcff_1 is not met. Its tables, energy trials and scan alone took
+about 270 CPU-s a corner in the run above.

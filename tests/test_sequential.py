@@ -165,6 +165,26 @@ def test_no_prediction(points):
     assert search.predict() is None
 
 
+@pytest.mark.parametrize("low, high, predicted", [
+    (0.00301, 0.5, True), (0.00299, 0.5, False), (0.01, 2.99, True), (0.01, 3.01, False)])
+def test_fitted_span_either_side_of_its_limits(low, high, predicted):
+    search = Search("span", -0.2e-9, 0.5e-9)
+    search.push_outs.update({0.1e-9: low, 0.05e-9: high})
+    assert (search.predict() is not None) == predicted
+
+
+@pytest.mark.parametrize("taken, pair", [(sequential.PREDICTIONS - 1, True), (sequential.PREDICTIONS, False)])
+def test_predictions_stop_after_their_count(taken, pair):
+    curve = exponential(0.0731e-9)
+    search = Search("count", -0.2e-9, 0.5e-9)
+    search.check_bracket(False, True)
+    for offset in (0.06e-9, 0.09e-9):
+        search.learn(offset, offset >= 0.0731e-9, curve(offset))
+    search.predictions = taken
+    offsets = search.next_offsets()
+    assert (offsets != [search.midpoint()]) == pair
+
+
 def test_guess_outside_the_bracket_is_dropped():
     search = Search("outside", -0.2e-9, 0.5e-9, guess=0.6e-9)
     assert search.guess is None

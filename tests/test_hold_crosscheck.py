@@ -11,9 +11,10 @@ NETLIST = ROOT / "build/extracted/limber_sdcff_1.spice"
 DECK_NETLIST = "build/extracted/limber_sdcff_1.spice"
 LIBERTY = ROOT / "lib/limber_tt_025C_1v80.lib"
 CELL = "limber_sdcff_1"
-# The deck steps at 2 ps and bisects 12 times, the characteriser at up to 10 ps and 10 times.
-# 3 ps is under half the gap to the falling-D hold and far under the SDC = 0 hold's.
+# The deck steps at 2 ps, the characteriser at up to 10 ps. 3 ps is under half the gap to
+# the falling-D hold and far under the SDC = 0 hold's.
 TOLERANCE_PS = 3.0
+PLACEHOLDER = ".param hold_at=0 tolerance=3p"
 
 
 def liberty_hold(cell, when, edge="rise"):
@@ -47,11 +48,23 @@ def test_liberty_hold_missing_or_repeated_fails():
         liberty_hold(fake_cell([("SDC", 0.010), ("SDC", 0.020)]), "SDC")
 
 
+def deck_for(hold_ps, folder):
+    """The committed deck with the hold under test and the tolerance written in."""
+    text = DECK.read_text()
+    if text.count(PLACEHOLDER) != 1:
+        pytest.fail(f"{DECK.name} should hold '{PLACEHOLDER}' once")
+    folder.mkdir()
+    path = folder / DECK.name
+    path.write_text(text.replace(PLACEHOLDER, f".param hold_at={hold_ps:.4f}p tolerance={TOLERANCE_PS}p"))
+    return path
+
+
 def test_hold_at_sdc1_matches_a_second_simulation(tmp_path):
     if not LIBERTY.is_file():
         pytest.fail(f"{LIBERTY.relative_to(ROOT)} is missing")
-    cell = libparse.read(LIBERTY).one("cell", CELL)
-    stdout, log = plain_deck.run(DECK, DECK_NETLIST, NETLIST, tmp_path)
-    values = plain_deck.results(stdout, ("hold", "reference", "fail_end_passed", "pass_end_passed"))
-    assert values["fail_end_passed"] == 0 and values["pass_end_passed"] == 1, f"no bracket; see {log}"
-    assert values["hold"] * 1e12 == pytest.approx(liberty_hold(cell, "SDC"), abs=TOLERANCE_PS)
+    hold = liberty_hold(libparse.read(LIBERTY).one("cell", CELL), "SDC")
+    deck = deck_for(hold, tmp_path / "source")
+    stdout, log = plain_deck.run(deck, DECK_NETLIST, NETLIST, tmp_path)
+    values = plain_deck.results(stdout, ("reference", "early_passed", "late_passed"))
+    assert values["late_passed"] == 1, f"D rising {TOLERANCE_PS} ps after the {hold:.1f} ps hold fails; see {log}"
+    assert values["early_passed"] == 0, f"D rising {TOLERANCE_PS} ps before the {hold:.1f} ps hold passes; see {log}"

@@ -8,11 +8,14 @@
 * 1.1 ns, so the measured clock edge at edge_at loads Q = 0, and D rises again
 * offset after that edge's 50% point.
 .param edge_at=2.0e-9 stop_at=3.5e-9
+.param hold_at=0 tolerance=3p
 .param ramp={slew_ns*1e-9/(0.8-0.2)}
 .csparam vdd={vdd}
 .csparam ramp={ramp}
 .csparam edge_at={edge_at}
 .csparam stop_at={stop_at}
+.csparam hold_at={hold_at}
+.csparam tolerance={tolerance}
 
 * MODELS AND CELL
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
@@ -60,16 +63,16 @@ let reference = {$last}.tcq
 destroy $last
 let limit = 1.1 * reference
 
-* BISECTION OVER THE OFFSET
-* The failing end has D rising before the clock, the passing end 0.9 ns after
-* it. Both ends run first, and the deck prints whether each passed.
-let fail = -0.2n
-let pass = 0.9n
-let end_runs = 0
-while end_runs < 2
-  let offset = fail
-  if end_runs > 0
-    let offset = pass
+* TWO OFFSETS
+* D rises tolerance before and after the hold under test, hold_at, which the
+* test writes in place of the 0 below. The hold lies within the tolerance of
+* this deck's own 10% push-out when the later offset passes and the earlier
+* one fails.
+let runs = 0
+while runs < 2
+  let offset = hold_at - tolerance
+  if runs > 0
+    let offset = hold_at + tolerance
   end
   let d_start = edge_at + offset - ramp / 2
   let d_end = d_start + ramp
@@ -89,47 +92,18 @@ while end_runs < 2
     end
   end
   destroy $last
-  if end_runs > 0
-    let pass_end_passed = passed
+  if runs > 0
+    let late_passed = passed
   else
-    let fail_end_passed = passed
+    let early_passed = passed
   end
-  let end_runs = end_runs + 1
-end
-let step = 0
-while step < 12
-  let offset = (fail + pass) / 2
-  let d_start = edge_at + offset - ramp / 2
-  let d_end = d_start + ramp
-  alter @vd[pwl] = [ 0 $&vdd $&d_fall $&vdd $&d_low 0 $&d_start 0 $&d_end $&vdd ]
-  tran 1p $&stop_at 0 2p
-  let tcq = 1
-  meas tran tcq trig v(clk) val=$&half rise=2 targ v(q) val=$&half fall=1 td=$&late
-  meas tran q_end find v(q) at=$&stop_at
-  set last = $curplot
-  setplot const
-  let q_end = {$last}.q_end
-  let tcq = {$last}.tcq
-  let passed = 0
-  if q_end < low_end
-    if tcq <= limit
-      let passed = 1
-    end
-  end
-  destroy $last
-  if passed > 0
-    let pass = offset
-  else
-    let fail = offset
-  end
-  let step = step + 1
+  let runs = runs + 1
 end
 
 * RESULTS
-echo "hold = $&pass"
 echo "reference = $&reference"
-echo "fail_end_passed = $&fail_end_passed"
-echo "pass_end_passed = $&pass_end_passed"
+echo "early_passed = $&early_passed"
+echo "late_passed = $&late_passed"
 .endc
 
 .end

@@ -1,11 +1,11 @@
 """Corrupted Q samples of limber_sdcff_1 while SDC toggles with the clock running.
 
 The cell is wired with D = !Q through a kit-device inverter, so that every
-rising edge changes Q. SDC changes once a cycle, rising and then falling, at
-16 even phases of the 2 ns period and in 10 ps steps from 0.3 ns before to
-0.3 ns after each CLK edge. Q and D are read 0.35 ns before each rising edge,
-and a sample is corrupt when Q is not the D read one cycle earlier or either
-is more than 10% of the supply from a rail.
+rising edge changes Q. SDC rises and falls at 16 even phases of the 2 ns
+period and in 10 ps steps from 0.3 ns before to 0.3 ns after each CLK edge,
+two changes a cycle and half a period apart. Q and D are read 0.35 ns before
+each rising edge, and a sample is corrupt when Q is not the D read one cycle
+earlier or either is more than 10% of the supply from a rail.
 """
 
 import os
@@ -30,11 +30,13 @@ def main():
         sys.exit(f"ngspice exited with {run.returncode}; see sdc_toggle.log")
     q, d = sdc.read_samples(run.stdout, cycles)
     bad = sdc.corrupt_samples(q, d, vdd)
-    labels = {change.cycle: f"{change.label}, SDC to {change.level}" for change in changes}
+    labels = {}
+    for change in changes:
+        labels.setdefault(change.cycle, []).append(f"{change.label}, SDC to {change.level}")
     for k in bad:
         cycle = sdc.cycle_of_sample(k)
-        print(f"# corrupt before edge {cycle + 1}: {labels.get(cycle, 'no SDC change in that cycle')}",
-              file=sys.stderr)
+        found = "; ".join(labels.get(cycle, ["no SDC change in that cycle"]))
+        print(f"# corrupt before edge {cycle + 1}: {found}", file=sys.stderr)
     print(f"changes = {len(changes)}")
     print(f"samples = {len(q) - 1}")
     print(f"corrupt_samples = {len(bad)}")

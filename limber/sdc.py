@@ -58,27 +58,39 @@ class Change:
 
 
 def toggle_changes(period=PERIOD, phases=PHASES, window=EDGE_WINDOW, step=EDGE_STEP):
-    """One SDC change a cycle, rising then falling at each phase and at each offset around either edge.
+    """SDC changes at each phase and at each offset around either edge, rising and falling, two a cycle.
 
-    Offsets around the falling edge are taken from the rising edge of the same
-    cycle, so that every change lies between 0.3 ns before its cycle and 0.3 ns
-    after its falling edge.
+    Offsets are taken from the rising edge of the change's cycle. Each place in
+    the first half of the cycle is paired with the place half a period later.
+    SDC rises at the first place and falls at the second in one cycle, and on
+    a second pass rises at the second and falls at the first of the next
+    cycle. Changes are thus 0.8 ns or more apart at the 2 ns period.
     """
+    if phases % 2:
+        raise BenchError(f"{phases} phases cannot be paired half a period apart")
     count = int(round(window / step))
-    places = [(k * period / phases, f"phase {k}/{phases}") for k in range(phases)]
-    for edge, name in ((0.0, "rise"), (period / 2, "fall")):
-        places += [(edge + j * step, f"CLK {name} {j * step * 1e12:+.0f} ps") for j in range(-count, count + 1)]
+    half = period / 2
+    early = [(k * period / phases, f"phase {k}/{phases}") for k in range(phases // 2)]
+    late = [(offset + half, f"phase {k + phases // 2}/{phases}") for k, (offset, _) in enumerate(early)]
+    steps = range(-count, count + 1)
+    around = [((j * step, f"CLK rise {j * step * 1e12:+.0f} ps"),
+               (half + j * step, f"CLK fall {j * step * 1e12:+.0f} ps")) for j in steps]
+    order = []
+    for pairs in (list(zip(early, late)), around):
+        for first, second in pairs:
+            order += [(first, 1), (second, 0)]
+        for first, second in pairs:
+            order += [(second, 1), (first, 0)]
+
     changes = []
     cycle = SETTLE_CYCLES
     last = None
-    for offset, label in places:
-        for level in (1, 0):
-            # a change 0.3 ns before an edge may need a spare cycle after a late one
-            while last is not None and cycle * period + offset < last + 2 * SDC_RAMP:
-                cycle += 1
-            changes.append(Change(cycle, offset, level, label))
-            last = cycle * period + offset
+    for (offset, label), level in order:
+        # the first cycle that leaves two SDC ramps after the change before
+        while last is not None and cycle * period + offset < last + 2 * SDC_RAMP:
             cycle += 1
+        changes.append(Change(cycle, offset, level, label))
+        last = cycle * period + offset
     return changes
 
 
@@ -117,8 +129,9 @@ def sample_times(cycles, period=PERIOD, lead=SAMPLE_LEAD):
 
 
 def toggle_deck(header, netlist, changes, cell=CELL, period=PERIOD):
-    """The cell with D = !Q through a kit-device inverter, CLK running and SDC changed once a cycle."""
-    cycles = max(change.cycle for change in changes) + 2
+    """The cell with D = !Q through a kit-device inverter, CLK running and SDC changed twice a cycle."""
+    # a spare cycle after the last change, so that the capture after it is judged as well
+    cycles = max(change.cycle for change in changes) + 3
     stop = (cycles + 0.5) * period
     lines = [f"* {cell} sdc_toggle", f".include {header}", f".include {netlist}",
              instance("xdut", "clk", "d", "sdc", "q", cell),
@@ -177,7 +190,7 @@ PREAMBLE_RISE = 0.05e-9             # a clock pulse that loads the old level
 PREAMBLE_FALL = 0.95e-9             # wider than the least high pulse at SDC = 1, 0.61 ns at ss
 PREAMBLE_RAMP = 0.05e-9
 GAIN_EDGE = 1.4e-9                  # 50% point of the measured CLK edge
-GAIN_STOP = 3.0e-9                  # clock-to-Q at SDC = 1 reaches 1.04 ns at ss
+GAIN_STOP = 2.4e-9                  # the slowest clock-to-Q, at ss_n40C_1v62, is 0.51 ns
 GAIN_MAX_STEP = 20e-12              # 25 ps moved the least D-to-Q by 0.6% against 10 ps
 LONG_SETUP = 0.7e-9                 # D settled this long before the edge for clock-to-Q
 SEARCH_LOW = -0.3e-9
@@ -188,12 +201,17 @@ MISS = 1.0                          # D-to-Q score of an offset at which Q misse
 CASES = [(mode, edge) for mode in (0, 1) for edge in ("rise", "fall")]
 
 
-def gain_deck(header, netlist, cell=CELL):
+def gain_deck(header, netlist, cell=CELL, cases=CASES):
     """Clock-to-Q and the least D-to-Q for each SDC level and D edge, with four cell D inputs on Q.
 
     A clock pulse at 0.05 ns loads Q with the old level. The least D-to-Q comes
     from a golden-section search over the D-to-CLK offset with a fixed number
     of steps, and an offset at which Q misses scores 1 s.
+
+    Each transient halts at the first time point at which Q is past half the
+    supply toward the new level, where both measures end, so only an offset
+    at which Q misses runs to GAIN_STOP. Q can take the new level only after
+    D has, and the preamble holds it at the old level until then.
     """
     ramp = GAIN_RAMP
     lines = [f"* {cell} sdc_gain", f".include {header}", f".include {netlist}",
@@ -210,19 +228,24 @@ def gain_deck(header, netlist, cell=CELL):
     clock = (f"[ 0 0 {PREAMBLE_RISE:g} 0 {PREAMBLE_RISE + fast:g} $&vdd_v {PREAMBLE_FALL:g} $&vdd_v "
              f"{PREAMBLE_FALL + fast:g} 0 {rise:g} 0 {rise + ramp:g} $&vdd_v ]")
     lines.append(f"alter @vclk[pwl] = {clock}")
-    for mode, edge in CASES:
+    for mode, edge in cases:
         old, new = ("0", "$&vdd_v") if edge == "rise" else ("$&vdd_v", "0")
         sense = "rise" if edge == "rise" else "fall"
+        crossed = "gt" if edge == "rise" else "lt"
         name = f"{edge}_sdc{mode}"
         level = "$&vdd_v" if mode else "0"
         lines.append(f"alter @vsdc[pwl] = [ 0 {level} 1 {level} ]")
 
+        # A run halts once Q has followed D past half the supply. A stop condition on time
+        # instead would make ngspice force a time point into the first run of the deck.
         def trial(offset_expression, result):
             return [f"let offset = {offset_expression}",
                     f"let d_start = {GAIN_EDGE:g} - offset - ramp / 2",
                     "let d_end = d_start + ramp",
                     f"alter @vd[pwl] = [ 0 {old} $&d_start {old} $&d_end {new} ]",
+                    f"stop when v(d) {crossed} $&half when v(q) {crossed} $&half",
                     f"tran 1p {GAIN_STOP:g} 0 {GAIN_MAX_STEP:g}",
+                    "delete all",
                     f"let tcq = {MISS:g}",
                     f"let dq = {MISS:g}",
                     f"meas tran tcq trig v(clk) val=$&half rise=2 targ v(q) val=$&half {sense}=1 td=$&late",
@@ -273,9 +296,9 @@ def gain_figures(raw):
     return ratios
 
 
-def read_gain(text):
+def read_gain(text, cases=CASES):
     raw = {}
-    for mode, edge in CASES:
+    for mode, edge in cases:
         for kind in ("tcq", "dq", "setup"):
             key = f"{kind}_{edge}_sdc{mode}"
             raw[key] = printed(text, key)

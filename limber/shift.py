@@ -11,8 +11,10 @@ from .sdc import BenchError, logic_level, printed, pwl_text, supplies
 PATTERN = (1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0)
 STAGES = 3
 SKEW = 50e-12                       # each stage's clock after the one before
-PERIOD = 4e-9                       # clock-to-Q at ss_n40C_1v62 after extraction is under 0.93 ns
-SETTLE_CYCLES = 3
+# Q is back within 10% of its rail 1.33 ns after its clock edge (ss, 1.62 V, 125 C, SDC = 0),
+# after a dip at the falling edge, and is read at 1.9 ns.
+PERIOD = 2e-9
+SETTLE_CYCLES = 2                   # edges before the pattern, enough to clear stage 3's start-up state
 SLEW_NS = 0.04                      # CLK and D, 20% to 80%
 SAMPLE_LEAD = 0.1e-9                # Q is read this long before its own clock's rising edge
 # The step must resolve a race of a few ps. On the schematic of the earlier build of
@@ -83,7 +85,8 @@ def mode_name(held):
     return "_".join(f"{pin.lower()}{level}" for pin, level in sorted(held.items()))
 
 
-def shift_deck(header, netlist, cell, ports, held=None, skew=SKEW, bits=PATTERN, period=PERIOD):
+def shift_deck(header, netlist, cell, ports, held=None, skew=SKEW, bits=PATTERN, period=PERIOD,
+               settle=SETTLE_CYCLES):
     """The chain with a fourth cell on the last Q as its load, each with its own clock, pins in held tied.
 
     Returns the deck and the number of samples it reads.
@@ -96,10 +99,12 @@ def shift_deck(header, netlist, cell, ports, held=None, skew=SKEW, bits=PATTERN,
     for pin in held:
         if pin.upper() not in upper or pin.upper() in ("CLK", "D", "Q", *SUPPLY_NETS):
             raise BenchError(f"{cell} has no input {pin} to hold")
-    stream = data_bits(bits)
+    stream = data_bits(bits, settle=settle)
     cycles = len(stream) + 1
-    stop = (cycles + 0.5) * period + STAGES * skew
     rows = held_bits(bits)
+    times = [[sample_time(stage, cycle, skew, period, settle) for cycle in range(len(row))]
+             for stage, row in enumerate(rows)]
+    stop = max(max(row) for row in times) + SAMPLE_LEAD
 
     title = f"* {cell} shift chain, skew {skew * 1e12:g} ps" + (f", {mode_name(held)}" if held else "")
     lines = [title, f".include {header}", f".include {netlist}"]
@@ -125,9 +130,8 @@ def shift_deck(header, netlist, cell, ports, held=None, skew=SKEW, bits=PATTERN,
               f".tran 1p {stop:.6g} 0 {MAX_STEP:.6g}"]
 
     # SAMPLES
-    for stage, row in enumerate(rows):
-        for cycle in range(len(row)):
-            t = sample_time(stage, cycle, skew, period)
+    for stage, row in enumerate(times):
+        for cycle, t in enumerate(row):
             lines.append(f".meas tran q{stage + 1}_{cycle} find v(d{stage + 2}) at={t:.6g}")
     lines.append(".end")
     return "\n".join(lines) + "\n", sum(len(row) for row in rows)

@@ -1,16 +1,21 @@
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
+import plain_deck
 from limber import sdc
 from limber.char import corners, engine
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells/limber_sdcff_1.spice"
 RESTS_LOW_PATCH = ROOT / "tests/faults/clk_d_rests_low.patch"
+FULL_RUN_DECK = ROOT / "tests/cases/limber_sdcff_1_gain_full_run.sp"
 VDD = 1.8
+# The two data edges' clock-to-Q differ by a fifth on the schematic at tt, so this catches a swapped edge.
+GAIN_TOLERANCE = 0.005
 
 
 # SDC CHANGES
@@ -26,15 +31,52 @@ def test_changes_cover_phases_and_both_edges():
         assert sorted(c.level for c in changes if c.label == label) == [0, 1]
 
 
-def test_changes_alternate_one_a_cycle():
+def test_changes_alternate_two_a_cycle():
     changes = sdc.toggle_changes()
     cycles = [change.cycle for change in changes]
-    assert cycles == sorted(set(cycles))
+    assert cycles == sorted(cycles)
+    assert max(Counter(cycles).values()) == 2
+    assert cycles[-1] - cycles[0] < len(changes) // 2 + 4
     levels = [change.level for change in changes]
-    assert all(a != b for a, b in zip(levels, levels[1:]))
-    points = sdc.sdc_wave(changes)
-    times = [t for t, _ in points]
-    assert times == sorted(times)
+    assert levels[0] == 1 and all(a != b for a, b in zip(levels, levels[1:]))
+    middles = ramp_middles(sdc.sdc_wave(changes))
+    assert len(middles) == len(changes)
+    assert all(b - a >= 0.8e-9 for a, b in zip(middles, middles[1:]))
+
+
+def ramp_middles(points, rising=None):
+    """Times halfway along each ramp of a PWL of levels; only rising or only falling ramps if asked."""
+    return [(t0 + t1) / 2 for (t0, a), (t1, b) in zip(points, points[1:])
+            if a != b and (rising is None or (b > a) == rising)]
+
+
+def test_changes_sit_where_their_labels_say():
+    changes = sdc.toggle_changes()
+    cycles = max(change.cycle for change in changes) + 3
+    clock = sdc.clock_pwl(cycles)
+    rises, falls = ramp_middles(clock, True), ramp_middles(clock, False)
+    middles = ramp_middles(sdc.sdc_wave(changes))
+    seen = set()
+    for change, middle in zip(changes, middles):
+        kind, place = change.label.split(" ", 1)
+        if kind == "phase":
+            k, count = (int(n) for n in place.split("/"))
+            edge = max(r for r in rises if r <= middle + 1e-15)
+            assert middle - edge == pytest.approx(k * sdc.PERIOD / count, abs=1e-15), change.label
+        else:
+            sense, offset = place.split(" ")[:2]
+            edges = rises if sense == "rise" else falls
+            edge = min(edges, key=lambda e: abs(e - middle))
+            assert middle - edge == pytest.approx(int(offset) * 1e-12, abs=1e-15), change.label
+        seen.add((change.label, change.level))
+    places = [f"phase {k}/16" for k in range(16)]
+    places += [f"CLK {sense} {ps:+d} ps" for sense in ("rise", "fall") for ps in range(-300, 301, 10)]
+    assert seen == {(place, level) for place in places for level in (0, 1)}
+
+
+def test_odd_phase_count_is_refused():
+    with pytest.raises(sdc.BenchError, match="15 phases"):
+        sdc.toggle_changes(phases=15)
 
 
 def test_wave_refuses_a_repeated_level():
@@ -127,6 +169,41 @@ def test_a_missed_capture_or_missing_delay_fails():
     del raw["tcq_fall_sdc0"]
     with pytest.raises(sdc.BenchError, match="no tcq_fall_sdc0"):
         sdc.gain_figures(raw)
+
+
+def test_missing_or_garbled_gain_output_fails():
+    text = "".join(f"{kind}_{edge}_sdc{mode} = 2e-10\n" for mode, edge in sdc.CASES
+                   for kind in ("tcq", "dq", "setup"))
+    assert sdc.read_gain(text)["dq_fall_sdc1"] == pytest.approx(2e-10)
+    with pytest.raises(sdc.BenchError, match="0 values for dq_fall_sdc1"):
+        sdc.read_gain(text.replace("dq_fall_sdc1 =", "# dq_fall_sdc1"))
+    with pytest.raises(sdc.BenchError, match="not a number"):
+        sdc.read_gain(text.replace("tcq_rise_sdc0 = 2e-10", "tcq_rise_sdc0 = 1.0e-10s"))
+
+
+# GAIN BENCH AGAINST FULL RUNS
+def test_stopped_runs_match_full_runs(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    corner = corners.find("tt_025C_1v80", ROOT / "signoff/limber.limits.toml")
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    (bench / "header.spice").write_text("\n".join(corners.header(corner)) + "\n")
+    (bench / ".spiceinit").write_text(engine.SPICEINIT)
+    case = [(1, "fall")]
+    (bench / "sdc_gain.sp").write_text(sdc.gain_deck(bench / "header.spice", SCHEMATIC, cases=case))
+    done = subprocess.run(["ngspice", "-b", "sdc_gain.sp"], cwd=bench, capture_output=True, text=True)
+    (bench / "sdc_gain.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, f"ngspice exited with {done.returncode}; see {bench}/sdc_gain.log"
+    stopped = sdc.read_gain(done.stdout, case)
+
+    full = tmp_path / "full"
+    full.mkdir()
+    stdout, _ = plain_deck.run(FULL_RUN_DECK, "cells/limber_sdcff_1.spice", SCHEMATIC, full)
+    values = plain_deck.results(stdout, ("tcq_long", "best_dq"))
+    assert 0 < values["best_dq"] < sdc.MISS / 2
+    assert stopped["tcq_fall_sdc1"] == pytest.approx(values["tcq_long"], rel=GAIN_TOLERANCE)
+    assert stopped["dq_fall_sdc1"] == pytest.approx(values["best_dq"], rel=GAIN_TOLERANCE)
 
 
 # PATCHED SELECTOR

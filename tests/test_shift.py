@@ -1,4 +1,7 @@
+import math
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,6 +15,8 @@ SDCFF_PORTS = ["CLK", "D", "SDC", "Q", "VPWR", "VGND", "VPB", "VNB"]
 DFFRS_PORTS = ["CLK", "D", "Q", "VPWR", "VGND", "VPB", "VNB"]
 VDD = 1.8
 COMPLEMENT = tuple(1 - bit for bit in shift.PATTERN)
+OLD_PERIOD, OLD_SETTLE_CYCLES = 4e-9, 3         # a slower clocking to compare the race with
+RACE_SKEW = 115e-12                             # first wrong bits with it (schematic, tt, SDC = 0)
 
 
 # CHAINS BUILT BY HAND
@@ -128,6 +133,37 @@ def test_samples_fall_between_their_own_clock_edges():
             assert edge - shift.PERIOD + 1.1e-9 < t < edge - ramp / 2
 
 
+def test_settle_cycles_flush_every_stage():
+    stream = shift.data_bits()
+    rows = shift.held_bits()
+    held = [None] * shift.STAGES
+    after = {}
+    for edge in range(1, len(stream) + 1):
+        held = [stream[edge - 1]] + held[:-1]
+        after[edge] = list(held)
+    for stage, row in enumerate(rows):
+        for cycle, bit in enumerate(row):
+            last_edge = math.floor(shift.sample_time(stage, cycle, skew=0.0) / shift.PERIOD)
+            assert after[last_edge][stage] == bit, (stage + 1, cycle)
+
+
+def test_one_settle_cycle_leaves_the_start_up_state():
+    stream = shift.data_bits(settle=1)
+    held = [None] * shift.STAGES
+    for edge in range(1, 3):
+        held = [stream[edge - 1]] + held[:-1]
+    assert held[2] is None
+
+
+def test_run_stops_just_after_the_last_sample():
+    for skew in (shift.SKEW, 400e-12):
+        text, _ = shift.shift_deck("h.spice", "n.spice", "limber_sdcff_1", SDCFF_PORTS, {"SDC": 0}, skew=skew)
+        stop = float(re.search(r"^\.tran \S+ (\S+) ", text, re.M).group(1))
+        times = [float(t) for t in re.findall(r" at=(\S+)$", text, re.M)]
+        assert len(times) == 42
+        assert max(times) < stop <= max(times) + shift.SAMPLE_LEAD + 1e-15
+
+
 def test_data_changes_at_mid_period():
     points = shift.data_points([0, 1, 1, 0])
     ramp = engine.ramp_seconds(shift.SLEW_NS)
@@ -172,3 +208,28 @@ def test_schematic_shifts_cleanly(tmp_path):
 
 def test_late_second_clock_races(tmp_path):
     assert len(run_chain(tmp_path, skew=400e-12)) > 0
+
+
+def clocked_chain(folder, skew, period, settle):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    corner = corners.find("tt_025C_1v80", ROOT / "signoff/limber.limits.toml")
+    folder.mkdir()
+    header = folder / "header.spice"
+    header.write_text("\n".join(corners.header(corner)) + "\n")
+    text, _ = shift.shift_deck(header, SCHEMATIC, "limber_sdcff_1", SDCFF_PORTS, {"SDC": 0}, skew=skew,
+                               period=period, settle=settle)
+    (folder / "shift.sp").write_text(text)
+    (folder / ".spiceinit").write_text(engine.SPICEINIT)
+    done = subprocess.run(["ngspice", "-b", "shift.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "shift.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        pytest.fail(f"ngspice exited with {done.returncode}; see {folder}/shift.log")
+    return shift.wrong_samples(shift.read_samples(done.stdout), corner.vdd)
+
+
+def test_shorter_clocking_races_at_the_same_skew(tmp_path):
+    old = clocked_chain(tmp_path / "old", RACE_SKEW, OLD_PERIOD, OLD_SETTLE_CYCLES)
+    new = clocked_chain(tmp_path / "new", RACE_SKEW, shift.PERIOD, shift.SETTLE_CYCLES)
+    assert old and new == old
+    assert clocked_chain(tmp_path / "early", RACE_SKEW - 3e-12, shift.PERIOD, shift.SETTLE_CYCLES) == []

@@ -4,109 +4,247 @@ CI budget
 CI must end within 60 minutes on a 2-core machine. The table gives the plan's
 budget for each stage beside the wall time we measured for it.
 
-Each stage below was run under ``taskset`` so that it had 2 of the machine's 8
-cores, with other runs on the other cores at the same time.
-
-The whole of ``.ci/run`` took 42 min 7 s on a clean clone of main at
-``0e31e29`` with an empty ``HOME``, under ``taskset -c 0,1``, while the
-datasheet and a second signoff run used four and two of the other cores. Its
-log gives characterisation 765 s, pytest 253 s, and in ``signoff run
-signoff/limber.toml`` logic 346 s, arcs 1,045 s, spec 1,117 s and faults 326 s.
-An earlier clean-clone run at ``3baad3b`` (the first rebuild of the cell,
-before its keeper cut), with less else running, took 36 min 36 s. The rows
-below are single stages.
+The whole of ``.ci/run`` took 23 min 59 s on a clean clone of main at
+``b7dc3df`` with an empty ``HOME``, under ``taskset -c 0,1`` (it printed
+``cores: 2``). Before the changes below it took 42 min 7 s at ``0e31e29``,
+with the datasheet and a second signoff run on four and two of the machine's
+other cores, and 32 min 50 s at ``bcc0cb3``, after the characteriser's change
+and before the benches', with less else running. The plan's aim for this
+issue was 20 minutes with the cells then built, and that is not met. Every
+stage is within its line.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Budget on 2 cores
-     - Measured wall time
-     - What ran
+     - At ``0e31e29``
+     - At ``b7dc3df``
+   * - install and tool check
+     - 2 min
+     - not split out
+     - 3 s
+   * - layout, Magic and extraction
+     - 3 min
+     - not split out
+     - about 15 s
    * - characterisation of the CI pair
      - 15 min
-     - 735 s
-     - ``taskset -c 0,1 python3 -m limber.char --jobs 2`` on a clone at
-       ``6463dbe``, six cells at two corners (table below)
+     - 765 s
+     - 365 s
    * - block synthesis, place and route, GDS
      - 5 min
-     - 12 s
-     - ``make block``: 17 limber_inv_1, 4 limber_dff_1, 4 limber_dly4_1,
-       4 limber_sdcff_1, 6 taps and the fillers (at ``b49ce96``; not timed again)
+     - not split out
+     - about 10 s
+   * - pytest
+     - 3 min
+     - 253 s
+     - 179 s
+   * - signoff on the PCells
+     - 3 min
+     - not split out
+     - about 33 s
    * - signoff on the library, with faults
      - 20 min
-     - 1,374 s
-     - ``taskset -c 2,3 signoff run signoff/limber.toml`` at ``0e31e29``:
-       logic 141 s, arcs 698 s, spec 1,097 s (sdc_toggle, sdc_gain and
-       sdc_shift at two corners and three temperatures), faults 275 s (four
-       patches); the checks overlap. The same run at ``6463dbe``'s sources,
-       with less else running on the machine, took 1,191 s (spec 912 s)
+     - 1,374 s (a separate run, ``taskset -c 2,3``)
+     - 839 s
+
+At ``b7dc3df`` the library's signoff checks took logic 86 s, arcs 514 s, spec
+577 s and faults 260 s, and the checks overlap on the two cores. Its stage
+times come from the log and the times of the files each stage writes.
+
+Timing on this machine varies. The same trials of limber_sdcff_1's SDC scan
+took 57 CPU-s in one run and 108 CPU-s in another, and 107 CPU-s when run
+again alone, so a stage's time can move by a factor of two from one run to
+the next. We compare runs made side by side and count trials.
 
 Characterisation
 ----------------
 
+``make bench-char`` prints the trials and CPU seconds of each kind of
+measurement, a cell and corner, beside ``doc/bench_char_before.json``.
+The table gives the flip-flops in the clean-clone run at ``b7dc3df``, and
+before them the run with the plain bisection that the JSON file records.
+
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Corner
+   * - Cell and corner
+     - Kind
      - Trials
-     - CPU seconds
-   * - limber_sdcff_1
-     - tt_025C_1v80
+     - CPU-s
+     - Trials before
+     - CPU-s before
+   * - limber_sdcff_1 tt
+     - delay and slew tables
+     - 100
+     - 86.2
+     - 100
+     - 101.0
+   * - limber_sdcff_1 tt
+     - energy and capacitance
+     - 50
+     - 33.3
+     - 50
+     - 32.6
+   * - limber_sdcff_1 tt
+     - leakage
+     - 16
+     - 3.6
+     - 16
+     - 3.0
+   * - limber_sdcff_1 tt
+     - setup
+     - 48
+     - 32.4
+     - 192
+     - 187.4
+   * - limber_sdcff_1 tt
+     - hold
+     - 48
+     - 35.5
+     - 192
+     - 164.5
+   * - limber_sdcff_1 tt
+     - pulse width
+     - 57
+     - 36.2
+     - 96
+     - 75.6
+   * - limber_sdcff_1 tt
+     - SDC scan
+     - 124
+     - 68.1
+     - 124
+     - 57.3
+   * - limber_sdcff_1 tt
+     - total, with the rest of the run
+     - 443
+     - 305.0
      - 770
-     - 617.7
-   * - limber_sdcff_1
-     - ss_n40C_1v62
+     - 637.8
+   * - limber_sdcff_1 ss
+     - total, with the rest of the run
+     - 440
+     - 294.7
      - 770
-     - 602.3
-   * - limber_dff_1
-     - tt_025C_1v80
+     - 653.7
+   * - limber_dff_1 tt
+     - delay and slew tables
+     - 50
+     - 14.7
+     - 50
+     - 18.4
+   * - limber_dff_1 tt
+     - energy and capacitance
+     - 20
+     - 3.5
+     - 20
+     - 5.4
+   * - limber_dff_1 tt
+     - leakage
+     - 8
+     - 0.5
+     - 8
+     - 0.7
+   * - limber_dff_1 tt
+     - setup
+     - 24
+     - 8.1
+     - 96
+     - 34.5
+   * - limber_dff_1 tt
+     - hold
+     - 24
+     - 7.4
+     - 96
+     - 31.6
+   * - limber_dff_1 tt
+     - pulse width
+     - 23
+     - 5.1
+     - 48
+     - 13.1
+   * - limber_dff_1 tt
+     - total, with the rest of the run
+     - 149
+     - 44.8
      - 318
-     - 95.7
-   * - limber_dff_1
-     - ss_n40C_1v62
+     - 112.9
+   * - limber_dff_1 ss
+     - total, with the rest of the run
+     - 153
+     - 45.2
      - 318
-     - 98.2
-   * - limber_dly4_1
-     - tt_025C_1v80
-     - 52
-     - 20.2
-   * - limber_dly4_1
-     - ss_n40C_1v62
-     - 52
-     - 17.4
-   * - limber_inv_1
-     - tt_025C_1v80
-     - 52
-     - 6.1
-   * - limber_inv_1
-     - ss_n40C_1v62
-     - 52
-     - 6.2
+     - 112.1
 
-The two limber_sdcff_1 corners run side by side on the two workers, so the
-stage takes about as long as the slower of them plus the small cells. The
-sdc_shift bench added for issue 16 runs three extracted cells for 12 cycles
-in both modes at six points, and with it the spec check took 1,097 s of the
-signoff run's 1,374 s at ``0e31e29``, past the 20 minutes of this stage.
+The searches now start from the committed Liberty's answers and stop on the
+bisection's own lattice points, so every figure is the same to the last digit
+(doc/characterisation.rst, Cost). Side by side on 2 cores each, the stage
+took 933.5 s with the plain bisection and 549.7 s with the new search, and
+limber_sdcff_1 took 783.3 and 766.2 CPU-s against 453.6 and 446.4. The plan's
+aim of 60 CPU-s a corner for limber_dff_1 is met (44.8 and 45.2 CPU-s at
+``b7dc3df``, 59.1 and 57.3 side by side). The aim of 150 for limber_sdcff_1
+is not. Its tables, energy trials and SDC scan, which we left unchanged, take
+about 185 CPU-s a corner on their own.
 
-Magic's RC extraction gives limber_sdcff_1 about 650 nodes, and in ngspice's
-default sparse solver the matrix factorisation took most of each time step. With
-``.option klu`` the factorisation of a five-cell sdc_gain deck took 0.61 s in
-place of 2.27 s and the transient 2.0 s in place of 5.0 s, with clock-to-Q equal
-to seven digits, so every deck of the characteriser and the benches uses KLU.
-Before, limber_sdcff_1 took 1,066 CPU-s a corner and limber_dff_1 175 CPU-s, and
-no Liberty figure moved by more than 0.02% between the two solvers.
+With limber_dffrs_1, limber_tdiv_1 and limber_dff_2 at limber_dff_1's rate,
+limber_sdcff_2 at limber_sdcff_1's, and the four core cells without a clock
+at about 10 CPU-s a corner each, the CI pair would take about 1,700 CPU-s,
+some 14 minutes on 2 cores at the rates of ``b7dc3df``. That is close to the
+15-minute line, and the machine's variation alone could take it past, so the
+next flip-flops need measuring as they come.
 
-A flip-flop with a mode pin runs each table and search once a mode, so
-limber_sdcff_1 costs about six times limber_dff_1. With limber_dffrs_1,
-limber_tdiv_1 and limber_dff_2 at limber_dff_1's rate and limber_sdcff_2 at
-limber_sdcff_1's, the CI pair would take about 3,270 CPU-s, some 27 minutes on
-2 cores, past the 15-minute line of this stage (``library:review:2`` in
-``signoff/pending``).
+Spec benches
+------------
 
-The sdc_gain bench holds five extracted cells and runs 44 transients a corner
-and temperature (100 s at tt), and signoff runs it eight times. The toggle
-bench runs one 560 ns transient with a step of at most 50 ps (about 80 s), whose
-samples moved by under 5 mV against a 10 ps step.
+signoff runs the project's own benches at both corners of the CI pair and at
+-40, 25 and 125 C (six runs each), and sdc_gain twice more for its stretch
+row. Each run's wall time in the library's signoff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - At ``0e31e29``
+     - At ``b7dc3df``
+     - What changed
+   * - sdc_gain
+     - 94 to 138 s
+     - 55 to 81 s
+     - each transient stops at the first time point at which Q has followed D
+       past half the supply, and a miss stops at 2.4 ns in place of 3.0 ns
+   * - sdc_toggle
+     - 40 to 60 s
+     - 16 to 46 s
+     - two SDC changes a cycle, half a period apart, so the 276 changes take
+       140 cycles in place of 279
+   * - sdc_shift
+     - 110 to 170 s
+     - 59 to 76 s
+     - a 2 ns clock with two cycles before the pattern, in place of 4 ns and
+       three
+
+Run old and new at both corners and nominal temperature, the gain bench gave
+the same raw delays to the printed 0.01 ps, the toggle bench 0 corrupted
+samples and the shift chain 0 wrong samples at 50 ps. At tt on the extracted
+netlist both shift clockings first take wrong samples at 236 ps of skew and
+none at 235 ps. ngspice's time points fell from 8,583 to 5,955 (gain, tt),
+25,123 to 14,238 (toggle, tt) and 16,612 to 8,443 (shift, tt).
+``tests/test_sdc_benches.py`` compares the stopped gain runs with a full-run
+plain deck (``tests/cases/limber_sdcff_1_gain_full_run.sp``) on the schematic,
+and ``tests/test_shift.py`` runs both clockings at the schematic's first
+failing skew, where they must take the same wrong samples.
+
+The gain bench holds five extracted cells and runs 44 transients a corner and
+temperature. The toggle bench runs one transient with a step of at most
+50 ps. With one change a cycle its samples moved by under 5 mV against a
+10 ps step, and that comparison was not run again with two.
+
+Tests
+-----
+
+pytest took 179 s at ``b7dc3df`` against 253 s at ``0e31e29``. The
+cross-check decks solve with KLU, which left their figures the same to six
+digits, and the SDC = 1 hold cross-check runs D 3 ps either side of the
+Liberty hold in place of its own 12-step bisection (18 s in place of 86 s).

@@ -14,8 +14,8 @@ CI pair, and the plan was changed again.
 
 The plan was fixed as each row says. Where the part is not built yet, the fix is a
 rule that the part must follow when it is built. A row reads "open" until its test
-or run exists in the project. Rows 1, 10, 11, 12, 13 and 19 are covered by tests and runs that exist now.
-Rows 2, 5, 16 and 17 are covered in part, and the rest of their coverage is
+or run exists in the project. Rows 1, 2, 10, 11, 12, 13 and 19 are covered by tests and runs that
+exist now. Rows 5, 16 and 17 are covered in part, and the rest of their coverage is
 still open.
 
 .. list-table::
@@ -63,15 +63,21 @@ still open.
        2 x 2 for constraints, and the fine sweep runs at one point for the
        datasheet only. The budget is measured, with the core count, before any
        table grows.
-     - In part. ``limber/char`` runs one ngspice process a cell and corner with
+     - ``limber/char`` runs one ngspice process a cell and corner with
        the cell once in its deck and every trial in sequence (``alter``), through
        a pool of one worker a core. A flip-flop runs in rounds, one process a
-       round, and each of its 20 constraint and pulse searches is a fixed
-       10-step bisection with 2 x 2 tables. The fine sweep runs only in
-       ``make datasheet``. ``make bench-char`` prints the CPU and wall seconds
-       with the core count, and the budget note holds the measured figures.
-       Open: limber_dff_1 takes about 175 CPU-s a corner, so the flip-flop views
-       still to come would pass the 15-minute line at this rate.
+       round, and each of its constraint and pulse searches is a fixed 10-step
+       bisection with 2 x 2 tables, which starts from the committed Liberty's
+       answer and simulates only the lattice points it needs, with the same
+       answer to the last digit. The fine sweep runs only in
+       ``make datasheet``. ``make bench-char`` prints the trials and CPU
+       seconds of each kind of measurement with the core count, and the budget
+       note holds the measured figures. On a clean clone at ``b7dc3df`` on
+       2 cores, characterisation took 365 s and signoff on the library 839 s,
+       within the 15 and 20 minute lines, and the whole CI 24 minutes. The
+       flip-flops still to come would bring characterisation to about
+       14 minutes at these rates, so the budget note is measured again as they
+       come.
    * - 3
      - blocking
      - The fault "delay line one stage short" patched the block RTL, while the

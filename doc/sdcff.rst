@@ -118,9 +118,12 @@ SDC does, so both selector inputs are high and no SDC change can pull
 ``clk_b`` stays on, and the slave is shut. The cell needs no SDC latch.
 
 The sdc_toggle spec row counts corrupted samples with D = !Q, SDC rising and
-falling once a cycle at 16 even phases of a 2 ns clock and in 10 ps steps from
-0.3 ns before to 0.3 ns after each CLK edge, at both CI corners and three
-temperatures. The characteriser's SDC scan (0.3 ns either side of each CLK
+falling at 16 even phases of a 2 ns clock and in 10 ps steps from 0.3 ns
+before to 0.3 ns after each CLK edge, at both CI corners and three
+temperatures. The bench makes two changes a cycle, each place in the first
+half of the cycle paired with the place half a period later and each pair run
+in both directions, so the 276 changes take 140 cycles (279 with one change a
+cycle before ``b7dc3df``, which counted the same). The characteriser's SDC scan (0.3 ns either side of each CLK
 edge in 20 ps steps) found no window at either corner, so the Liberty has no
 setup or hold on SDC.
 
@@ -291,7 +294,12 @@ exceeds its hold plus the clock skew between the two. The sdc_shift bench
 a chain, each Q straight to the next D and each later stage's CLK 50 ps after
 the one before, shifts a fixed 12-bit pattern with SDC held at 0 and at 1, and
 prints ``wrong_samples``. The same code runs limber_dffrs_1 once that cell
-exists (``benches/dffrs_shift.py``).
+exists (``benches/dffrs_shift.py``). The clock period is 2 ns with two cycles
+before the pattern (4 ns and three cycles before ``b7dc3df``). The slowest
+clock-to-Q in the chain is 427 ps (ss, -40 C, SDC = 0), and Q is back within
+10% of its rail 1.33 ns after its edge (ss, 125 C, SDC = 0), against the
+sample 1.9 ns after it. At tt on the extracted netlist both clockings first
+take wrong samples at 236 ps of skew and none at 235 ps.
 
 In ``signoff run signoff/limber.toml`` at ``0e31e29`` the
 sdc_shift_skew row took no wrong sample at any of the six points in either
@@ -299,7 +307,8 @@ mode, and the sdc_toggle row counted no corrupted sample at any of them.
 
 The fast corner, where the race margin is least, runs outside CI with
 ``python3 -m limber.shift`` (ff_n40C_1v98 by default, one folder a skew under
-``build/shift``). On the extracted netlist at ``0e31e29`` the chain took no
+``build/shift``). With the 4 ns clock, on the extracted netlist at
+``0e31e29``, the chain took no
 wrong sample at 50 ps of skew in either mode, and at 100 ps it took 2 wrong
 samples of 84 at SDC = 1 (stages 2 and 3) and none at SDC = 0 (``python3 -m
 limber.shift --skew-ps 50`` and ``--skew-ps 100``). At 75 ps it took none in

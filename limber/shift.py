@@ -177,11 +177,12 @@ def bench_spiceinit():
 
 
 def run_mode(header, netlist, cell, ports, held, folder, vdd, skew=SKEW, bits=PATTERN,
-             spiceinit=engine.SPICEINIT):
+             spiceinit=engine.SPICEINIT, period=PERIOD, settle=SETTLE_CYCLES):
     """One mode in its own folder; returns the wrong samples and the sample count."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text, count = shift_deck(Path(header).resolve(), Path(netlist).resolve(), cell, ports, held, skew, bits)
+    text, count = shift_deck(Path(header).resolve(), Path(netlist).resolve(), cell, ports, held, skew, bits,
+                             period, settle)
     (folder / "shift.sp").write_text(text)
     if spiceinit is not None:
         (folder / ".spiceinit").write_text(spiceinit)

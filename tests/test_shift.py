@@ -1,7 +1,6 @@
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -217,15 +216,9 @@ def clocked_chain(folder, skew, period, settle):
     folder.mkdir()
     header = folder / "header.spice"
     header.write_text("\n".join(corners.header(corner)) + "\n")
-    text, _ = shift.shift_deck(header, SCHEMATIC, "limber_sdcff_1", SDCFF_PORTS, {"SDC": 0}, skew=skew,
-                               period=period, settle=settle)
-    (folder / "shift.sp").write_text(text)
-    (folder / ".spiceinit").write_text(engine.SPICEINIT)
-    done = subprocess.run(["ngspice", "-b", "shift.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "shift.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        pytest.fail(f"ngspice exited with {done.returncode}; see {folder}/shift.log")
-    return shift.wrong_samples(shift.read_samples(done.stdout), corner.vdd)
+    wrong, _ = shift.run_mode(header, SCHEMATIC, "limber_sdcff_1", SDCFF_PORTS, {"SDC": 0}, folder, corner.vdd,
+                              skew=skew, period=period, settle=settle)
+    return wrong
 
 
 def test_shorter_clocking_races_at_the_same_skew(tmp_path):

@@ -406,8 +406,7 @@ class Search:
         self.direction = 1.0 if pass_end > fail_end else -1.0
         self.lattice = abs(pass_end - fail_end) / 2 ** steps
         self.guess = guess if guess is not None and self.inside(guess) else None
-        self.guessed = False
-        self.tried = set()
+        self.tried = set()             # offsets handed out before the bracket was checked
         self.outcomes = {}              # offset: passed, for every simulated offset
         self.push_outs = {}             # offset: clock-to-Q over the reference, less 1
         self.predictions = 0
@@ -504,12 +503,11 @@ class Search:
 
     def first_offsets(self):
         """The ends, or with a guess its lattice pair and the passing end; then the failing end if still needed."""
-        if self.guessed:
+        if self.tried:
             if self.fail_end in self.tried:
                 return []
             self.tried.add(self.fail_end)
             return [self.fail_end]
-        self.guessed = True
         offsets = [self.fail_end, self.pass_end]
         if self.guess is not None:
             offsets = [self.pass_end] + [offset for offset in self.final_pair(self.guess) if offset != self.pass_end]

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from limber import libparse
+
 DECK_MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
@@ -50,3 +52,13 @@ def run(deck, deck_netlist, netlist, folder, timeout=900):
     if done.returncode != 0:
         pytest.fail(f"ngspice exited with {done.returncode}; see {log}")
     return done.stdout, log
+
+
+def liberty_hold(cell, when, edge="rise", i=0, j=0):
+    """The hold of D at grid point (CLK slew i, D slew j) under one condition, in ps; when None, of the group with no when."""
+    found = [timing for timing in cell.one("pin", "D").all("timing")
+             if timing.attributes.get("timing_type") == "hold_rising" and timing.attributes.get("when") == when]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} hold_rising groups with when = {when!r}")
+    table = found[0].one(f"{edge}_constraint")
+    return libparse.numbers(table.get("values")[0])[i][j] * 1e3

@@ -17,16 +17,6 @@ TOLERANCE_PS = 3.0
 PLACEHOLDER = ".param hold_at=0 tolerance=3p"
 
 
-def liberty_hold(cell, when, edge="rise"):
-    """The hold of D at the first grid point (CLK and D at the least slew) under one condition, in ps."""
-    found = [timing for timing in cell.one("pin", "D").all("timing")
-             if timing.attributes.get("timing_type") == "hold_rising" and timing.attributes.get("when") == when]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} hold_rising groups with when = {when!r}")
-    table = found[0].one(f"{edge}_constraint")
-    return libparse.numbers(table.get("values")[0])[0][0] * 1e3
-
-
 def fake_cell(holds):
     groups = "".join(
         f'timing () {{ related_pin : "CLK"; timing_type : hold_rising; when : "{when}"; '
@@ -36,16 +26,16 @@ def fake_cell(holds):
 
 
 def test_liberty_hold_takes_the_named_condition_in_either_order():
-    assert liberty_hold(fake_cell([("!SDC", 0.010), ("SDC", 0.040)]), "SDC") == pytest.approx(40.0)
-    assert liberty_hold(fake_cell([("SDC", 0.040), ("!SDC", 0.010)]), "SDC") == pytest.approx(40.0)
-    assert liberty_hold(fake_cell([("SDC", 0.040), ("!SDC", 0.010)]), "!SDC") == pytest.approx(10.0)
+    assert plain_deck.liberty_hold(fake_cell([("!SDC", 0.010), ("SDC", 0.040)]), "SDC") == pytest.approx(40.0)
+    assert plain_deck.liberty_hold(fake_cell([("SDC", 0.040), ("!SDC", 0.010)]), "SDC") == pytest.approx(40.0)
+    assert plain_deck.liberty_hold(fake_cell([("SDC", 0.040), ("!SDC", 0.010)]), "!SDC") == pytest.approx(10.0)
 
 
 def test_liberty_hold_missing_or_repeated_fails():
     with pytest.raises(ValueError):
-        liberty_hold(fake_cell([("!SDC", 0.010)]), "SDC")
+        plain_deck.liberty_hold(fake_cell([("!SDC", 0.010)]), "SDC")
     with pytest.raises(ValueError):
-        liberty_hold(fake_cell([("SDC", 0.010), ("SDC", 0.020)]), "SDC")
+        plain_deck.liberty_hold(fake_cell([("SDC", 0.010), ("SDC", 0.020)]), "SDC")
 
 
 def deck_for(hold_ps, folder):
@@ -62,7 +52,7 @@ def deck_for(hold_ps, folder):
 def test_hold_at_sdc1_matches_a_second_simulation(tmp_path):
     if not LIBERTY.is_file():
         pytest.fail(f"{LIBERTY.relative_to(ROOT)} is missing")
-    hold = liberty_hold(libparse.read(LIBERTY).one("cell", CELL), "SDC")
+    hold = plain_deck.liberty_hold(libparse.read(LIBERTY).one("cell", CELL), "SDC")
     deck = deck_for(hold, tmp_path / "source")
     stdout, log = plain_deck.run(deck, DECK_NETLIST, NETLIST, tmp_path)
     values = plain_deck.results(stdout, ("reference", "early_passed", "late_passed"))

@@ -151,7 +151,7 @@ trial ended without its stored 1.
        which read up to 130 times the leakage at tt and 850 times at ss.
      - ``leakage_power`` ``when`` each state
 
-Every search is a bisection of ``SEARCH_STEPS`` = 10 steps between a failing
+Every search is a bisection of ``SEARCH_STEPS`` = 11 steps between a failing
 and a passing end, and reports the passing bound. The brackets follow from the
 ramps: for setup and hold the failing end puts the whole D ramp 0.1 ns on the
 wrong side of the CLK ramp, and the passing end puts it 0.8 ns on the right
@@ -160,10 +160,11 @@ one 0.8 ns longer than its ramp. The passing end's clock-to-Q is the reference
 of the 10% push-out, and if that end fails, the search stops the
 characterisation with an error.
 
-The answer of a 10-step bisection is one of the 1,025 points that split the
-bracket into 1,024 equal steps (0.9 to 2.6 ps), the passing one of the two
-neighbours between which pass turns to fail. We use that to save trials
-without moving any answer:
+The answer of an 11-step bisection is one of the 2,049 points that split the
+bracket into 2,048 equal steps (0.44 to 1.3 ps), the passing one of the two
+neighbours between which pass turns to fail. The answer therefore lies up to
+one such step on the safe side of the 10% point. We use the lattice to save
+trials without moving any answer:
 
 - Every offset a search has simulated is kept. A midpoint at or beyond a
   passing offset passes, one at or short of a failing offset fails, and the
@@ -191,10 +192,12 @@ without moving any answer:
   well. A cell that is new, or whose Liberty is missing, starts without a
   guess.
 
-We ran ``python3 -m limber.char`` with the old bisection and with this one on
-the same netlists (the sources of ``9a050dc`` with the CPU profile added, then
-this change): every figure of the four cells' JSON results, at both corners,
-was bit for bit the same. ``tests/test_sequential.py`` drives a search with a
+``python3 -m limber.char`` with the plain bisection and with this search, on
+the same netlists (the sources of ``9a050dc`` with the CPU profile added,
+against ``cfd5e98``), gave every figure of the four cells' JSON results bit
+for bit the same at both corners. That run had 10-step searches and a 10 ps
+time step, and it was not repeated with 11 steps and 2 ps.
+``tests/test_sequential.py`` drives a search with a
 right guess, with guesses from 37 ps low to 45 ps high, without a guess, with
 a push-out curve to predict from and with a falling bracket, and each must
 give the plain bisection's answer. ``tests/test_search_crosscheck.py`` runs a
@@ -209,9 +212,25 @@ round after the tables. They were added for the earlier build of
 limber_sdcff_1 (both latches on the selected clock), in which at tt D falling
 still reached Q at SDC = 1 when it moved 167 ps after the CLK edge, the plain
 failing end.
-Clock-to-Q, constraint and power trials use a time step of at most 10 ps. On
-sky130_fd_sc_hd__dfxtp_1 at tt this moved clock-to-Q by 0.1 ps against a 1 ps
-step.
+Setup, hold and pulse width trials use a time step of at most 2 ps, and the
+clock-to-Q tables, the power trials and the SDC scan at most 10 ps. Near a
+constraint the master resolves slowly and Q moves slowly, so a coarse step
+cuts the pushed-out clock-to-Q more than the reference. We ran the hold of
+rising D of limber_dff_1 at tt (CLK 0.04 ns, D 0.5 ns) and of limber_sdcff_1
+at !SDC and ss (both 0.04 ns) at two offsets each, at maximum steps from 10 ps
+down to 0.25 ps with ``reltol`` 1e-4, and at 0.25 ps with ``reltol`` 1e-5.
+Against the last, a 10 ps step took 2.7 to 5.7 ps off the pushed-out
+clock-to-Q and 0.4 to 0.8 ps off the reference, and put the push-out 0.9 to
+1.1 points low, which is 2.5 to 5 ps of offset. A 2 ps step put it 0.015 to
+0.036 points low, at most 0.2 ps of offset. On sky130_fd_sc_hd__dfxtp_1 at tt a 10 ps
+step moved the undisturbed clock-to-Q by 0.1 ps against a 1 ps step.
+``tests/test_hold_converged.py`` re-simulates those two Liberty holds with
+decks of its own at a 1 ps step and requires each within 5% or 2 ps of the
+10% point.
+The SDC scan stays at 10 ps because it is judged far from its limit: with
+the tables and the scan also at 2 ps, limber_sdcff_1's scan pushed out at most
+1.35% at tt and 1.61% at ss (1.15% and 1.61% at 10 ps), and no scan point
+failed in either run.
 
 The Verilog model of a flip-flop holds ``IQ`` in a register set on the rising
 clock edge. Its specify block gives the clock-to-Q path at the middle grid
@@ -413,7 +432,7 @@ leakage transient was left as it is. The tables, the energy trials and the
 SDC scan are unchanged. The late failing ends of the setup searches with a
 mode pin come from the tables, and the searches' lattice with them, so any
 change to the table trials would move those setups by up to a lattice step
-(0.9 to 2.6 ps) against the committed Liberty.
+(0.44 to 1.3 ps) against the committed Liberty.
 
 On 2 cores each (``taskset -c 0,1`` for the plain bisection at ``9a050dc``
 and ``taskset -c 2,3`` for this one at ``cfd5e98``, both as

@@ -10,11 +10,12 @@ those runs. Rows 13 to 15 were found on a second reading of the plan, and nothin
 was simulated for them. Rows 16 to 19 come from a second review of the
 controllable flip-flop's clocking, after its first build missed both SDC gain
 rows: five clocking variants were run on the schematic at both corners of the
-CI pair, and the plan was changed again.
+CI pair, and the plan was changed again. Row 20 was found by re-simulating holds of the committed
+Liberty on the extracted netlists.
 
 The plan was fixed as each row says. Where the part is not built yet, the fix is a
 rule that the part must follow when it is built. A row reads "open" until its test
-or run exists in the project. Rows 1, 2, 10, 11, 12, 13 and 19 are covered by tests and runs that
+or run exists in the project. Rows 1, 2, 10, 11, 12, 13, 19 and 20 are covered by tests and runs that
 exist now. Rows 5, 16 and 17 are covered in part, and the rest of their coverage is
 still open.
 
@@ -66,7 +67,7 @@ still open.
      - ``limber/char`` runs one ngspice process a cell and corner with
        the cell once in its deck and every trial in sequence (``alter``), through
        a pool of one worker a core. A flip-flop runs in rounds, one process a
-       round, and each of its constraint and pulse searches is a fixed 10-step
+       round, and each of its constraint and pulse searches is a fixed 11-step
        bisection with 2 x 2 tables, which starts from the committed Liberty's
        answer and simulates only the lattice points it needs, with the same
        answer to the last digit. The fine sweep runs only in
@@ -324,3 +325,9 @@ still open.
        it (with the keeper cut of row 16) and the gated inverter at 0.42/0.42. The falling-D D-to-Q did not
        gain, and sdc_dq_ratio stands in ``signoff/pending`` with the measured
        value and the reason (doc/sdcff.rst).
+   * - 20
+     - major
+     - Constraint trials stepped at 10 ps took 2.7 to 5.7 ps off pushed-out
+       clock-to-Q, leaving two Liberty holds 2.5 to 5 ps optimistic.
+     - Setup, hold and pulse trials step at 2 ps; searches take 11 steps.
+     - ``tests/test_hold_converged.py``.

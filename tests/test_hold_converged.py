@@ -114,8 +114,6 @@ def deck_for(entry, hold_ps, tolerance, folder):
     return written
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss library:miss:hold_pushout_step: the characteriser's 10 ps "
-                                       "time step makes these holds 2.5 to 5 ps optimistic")
 @pytest.mark.parametrize("name", list(ENTRIES))
 def test_liberty_hold_lies_within_the_converged_ten_percent_point(name, tmp_path):
     entry = ENTRIES[name]

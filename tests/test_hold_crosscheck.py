@@ -11,8 +11,8 @@ NETLIST = ROOT / "build/extracted/limber_sdcff_1.spice"
 DECK_NETLIST = "build/extracted/limber_sdcff_1.spice"
 LIBERTY = ROOT / "lib/limber_tt_025C_1v80.lib"
 CELL = "limber_sdcff_1"
-# The deck steps at 2 ps, the characteriser at up to 10 ps. 3 ps is under half the gap to
-# the falling-D hold and far under the SDC = 0 hold's.
+# The deck and the characteriser's hold trials step at up to 2 ps. 3 ps is under half the
+# gap to the falling-D hold and far under the SDC = 0 hold's.
 TOLERANCE_PS = 3.0
 PLACEHOLDER = ".param hold_at=0 tolerance=3p"
 

@@ -40,7 +40,7 @@ def test_negative_pulse_stays_under_half_swing():
 
 
 # BISECTION
-def run_search(threshold, fail_end=-0.2e-9, pass_end=0.5e-9, steps=10):
+def run_search(threshold, fail_end=-0.2e-9, pass_end=0.5e-9, steps=sequential.SEARCH_STEPS):
     search = Search("test", fail_end, pass_end, steps)
     search.check_bracket(fail_end >= threshold, pass_end >= threshold)
     while not search.done:
@@ -50,7 +50,7 @@ def run_search(threshold, fail_end=-0.2e-9, pass_end=0.5e-9, steps=10):
 
 def test_search_finds_passing_bound():
     search = run_search(0.0731e-9)
-    resolution = 0.7e-9 / 2 ** 10
+    resolution = 0.7e-9 / 2 ** sequential.SEARCH_STEPS
     assert 0.0731e-9 <= search.value <= 0.0731e-9 + resolution
 
 
@@ -83,7 +83,8 @@ def test_search_needs_two_ends():
 
 
 # SEARCH WITH A GUESS
-def drive(threshold, guess=None, fail_end=-0.2e-9, pass_end=0.5e-9, steps=10, passes=None, push_out=None):
+def drive(threshold, guess=None, fail_end=-0.2e-9, pass_end=0.5e-9, steps=sequential.SEARCH_STEPS, passes=None,
+          push_out=None):
     """Runs a search as the characteriser's rounds do; returns it and the offsets simulated."""
     passes = passes or (lambda offset: offset >= threshold)
     push_out = push_out or (lambda offset: None)
@@ -130,7 +131,7 @@ def test_search_without_guess_simulates_each_midpoint():
     plain = run_search(0.0731e-9)
     search, simulated = drive(0.0731e-9)
     assert search.value == plain.value
-    assert len(simulated) == 2 + 10
+    assert len(simulated) == 2 + sequential.SEARCH_STEPS
 
 
 @pytest.mark.parametrize("crossing", [0.0731e-9, -0.0417e-9, 0.3309e-9])
@@ -195,7 +196,7 @@ def test_guess_outside_the_bracket_is_dropped():
 def test_guess_pair_is_adjacent_on_the_lattice():
     search = Search("pair", -0.2e-9, 0.5e-9, guess=run_search(0.0731e-9).value)
     fail, passing = search.final_pair(search.guess)
-    assert passing - fail == pytest.approx(0.7e-9 / 2 ** 10)
+    assert passing - fail == pytest.approx(0.7e-9 / 2 ** sequential.SEARCH_STEPS)
     assert fail < 0.0731e-9 <= passing
 
 
@@ -489,6 +490,23 @@ def test_trial_needs_every_input():
     trial = sequential.Trial("leakage", {"CLK": Wave(0)}, 0.0, 1e-9)
     with pytest.raises(CharError, match="not the inputs"):
         sequential.deck(cell, corners.Corner("tt_025C_1v80", "tt", 1.8, 25), "x.spice", ["CLK", "D", "Q"], [trial])
+
+
+
+def test_constraint_and_pulse_trials_step_at_2_ps_and_the_deck_runs_them_so():
+    cell = describe.make_cell("ff", {"inputs": ["CLK", "D"], "outputs": {"Q": "IQ"},
+                                     "ff": {"clocked_on": "CLK", "next_state": "D"}, "max_load_pf": 0.1})
+    flop = cell.flop
+    trials = [sequential.constraint_trial(flop, {}, kind, 0.04, 0.5, "rise", 0.0, 0.007)
+              for kind in ("setup", "hold")]
+    trials += [sequential.pulse_trial(flop, {}, kind, 0.04, 1, 0.2e-9, 0.007) for kind in ("pulse_high", "pulse_low")]
+    table = sequential.clock_to_q_trial(flop, {}, 0.04, 0.007, "rise")
+    assert [trial.max_step for trial in trials] == [2e-12] * 4
+    assert table.max_step == 10e-12
+    text, _ = sequential.deck(cell, corners.Corner("tt_025C_1v80", "tt", 1.8, 25), "x.spice", ["CLK", "D", "Q"],
+                              trials + [table])
+    steps = [line.split()[-1] for line in text.splitlines() if line.startswith("tran ")]
+    assert steps == ["2e-12"] * 4 + ["1e-11"]
 
 
 # DESCRIPTIONS

@@ -23,9 +23,9 @@ module limber_dff_1 (CLK, D, Q
   // clock-to-Q at clock slew 0.15 ns and load 0.007071 pF; setup and hold at slew 0.04 ns, the later of the rise and fall constraints
   specify
     (posedge CLK => (Q +: D)) = (0.2067, 0.2756);
-    $setuphold(posedge CLK, D, 0.1018, 0.0059);
-    $width(posedge CLK, 0.1609);
-    $width(negedge CLK, 0.1328);
+    $setuphold(posedge CLK, D, 0.1028, 0.0064);
+    $width(posedge CLK, 0.1600);
+    $width(negedge CLK, 0.1341);
   endspecify
 endmodule
 `endcelldefine

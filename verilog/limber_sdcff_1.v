@@ -25,12 +25,12 @@ module limber_sdcff_1 (CLK, D, SDC, Q
   specify
     if (~SDC) (posedge CLK => (Q +: D)) = (0.2857, 0.3409);
     if (SDC) (posedge CLK => (Q +: D)) = (0.2772, 0.3141);
-    $setuphold(posedge CLK &&& (~SDC), D, 0.0733, 0.0140);
-    $setuphold(posedge CLK &&& (SDC), D, 0.0301, 0.1078);
-    $width(posedge CLK &&& (~SDC), 0.1961);
-    $width(negedge CLK &&& (~SDC), 0.1723);
-    $width(posedge CLK &&& (SDC), 0.1882);
-    $width(negedge CLK &&& (SDC), 0.3024);
+    $setuphold(posedge CLK &&& (~SDC), D, 0.0744, 0.0135);
+    $setuphold(posedge CLK &&& (SDC), D, 0.0306, 0.1073);
+    $width(posedge CLK &&& (~SDC), 0.1956);
+    $width(negedge CLK &&& (~SDC), 0.1728);
+    $width(posedge CLK &&& (SDC), 0.1877);
+    $width(negedge CLK &&& (SDC), 0.3028);
   endspecify
 endmodule
 `endcelldefine

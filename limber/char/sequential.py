@@ -17,7 +17,7 @@ CONSTRAINT_SLEWS_NS = [0.04, 0.5]   # CLK and data slews of the 2 x 2 constraint
 PULSE_SLEW = 0                      # index into CONSTRAINT_SLEWS_NS of the pulse-width searches
 CONSTRAINT_LOAD = 2                 # load index of the constraint, pulse and power trials
 PUSH_OUT = 0.10                     # clock-to-Q growth that marks a constraint
-SEARCH_STEPS = 10
+SEARCH_STEPS = 11                   # a lattice of 0.44 to 1.3 ps
 PREDICTIONS = 3                     # lattice pairs a search may take from its own push-out curve
 PREDICTION_RANGE = (0.003, 3.0)     # push-outs fit to find the 10% point
 
@@ -42,7 +42,12 @@ PROFILE_KINDS = {"clock_to_q": "delay and slew tables", "clock_power": "energy a
                  "data_power": "energy and capacitance", "mode_power": "energy and capacitance",
                  "leakage": "leakage", "setup": "setup", "hold": "hold", "pulse_high": "pulse width",
                  "pulse_low": "pulse width", "mode": "mode pin scan"}
-MAX_STEP = 10e-12                   # within 0.2 ps of a 1 ps step on a kit flip-flop's clock-to-Q
+MAX_STEP = 10e-12                   # tables, power and the SDC scan; 0.1 ps off a kit flip-flop's clock-to-Q at 1 ps
+# Near a constraint the master resolves slowly and Q moves slowly, and a 10 ps
+# step took 2.7 to 5.7 ps off a pushed-out clock-to-Q. At 2 ps the push-outs of
+# two holds, each at two offsets, were within 0.04 points of a 0.25 ps step
+# with reltol 1e-5 (doc/characterisation.rst).
+CONSTRAINT_STEP = 2e-12             # setup, hold and pulse width trials
 PRINT_STEP = 1e-12
 
 
@@ -190,7 +195,8 @@ def constraint_trial(flop, modes, kind, clock_slew, data_slew, data_edge, offset
     last = middle + max(hi, -lo) + data_ramp + clock_ramp
     return Trial(kind, inputs, load_pf, last + settle_time(load_pf),
                  {"clock_after": middle - clock_ramp / 2, "expect": expect,
-                  "out_edge": "rise" if expect else "fall", "offset": offset})
+                  "out_edge": "rise" if expect else "fall", "offset": offset},
+                 max_step=CONSTRAINT_STEP)
 
 
 def pulse_trial(flop, modes, kind, clock_slew, new, width, load_pf):
@@ -219,7 +225,8 @@ def pulse_trial(flop, modes, kind, clock_slew, new, width, load_pf):
     last = capture + bracket(kind, clock_slew, None)[1] + ramp
     return Trial(kind, inputs, load_pf, last + settle_time(load_pf),
                  {"clock_after": after, "expect": new, "out_edge": "rise" if new else "fall",
-                  "width": width})
+                  "width": width},
+                 max_step=CONSTRAINT_STEP)
 
 
 def clock_power_trial(flop, modes, clock_slew, level, load_pf):

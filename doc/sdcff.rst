@@ -335,15 +335,15 @@ signoff/limber.toml`` at ``0e31e29``.
 After extraction the cell is slower against its schematic than limber_dff_1
 is. In the characteriser's flip-flop trials at 0.04 ns slews and the
 constraint load, as the datasheet gives them (``make datasheet`` at
-``0e31e29``), clock-to-Q at SDC = 0 is 245.0 ps (Q rising) and 298.4 ps (Q
+``7e64d2e``), clock-to-Q at SDC = 0 is 245.0 ps (Q rising) and 298.4 ps (Q
 falling) at tt against limber_dff_1's 167.1 and 235.0 ps, ratios of 1.47 and
 1.27, and at ss 386.8 and 498.3 ps against 260.6 and 385.1 ps, 1.48 and 1.29.
 On the schematic the built variant gave 1.21 and 1.23. The limit of 1.2 is not
 met, so ``library:layout:sdcff_speed`` keeps the measured ratio. At SDC = 0 the
-hold is 0.8 ps (D rising) and 14.0 ps (D falling) at tt against limber_dff_1's
--34.5 and 5.9 ps, and 13.0 and 13.0 ps at ss against -64.7 and 9.9 ps, so the
-rising-D hold is 35 ps (tt) and 78 ps (ss) later than limber_dff_1's. At
-SDC = 1 the hold is 107.8 and 50.3 ps at tt and 172.4 and 56.3 ps at ss,
+hold is 1.4 ps (D rising) and 13.5 ps (D falling) at tt against limber_dff_1's
+-35.0 and 6.4 ps, and 15.5 and 13.0 ps at ss against -65.8 and 10.4 ps, so the
+rising-D hold is 36 ps (tt) and 81 ps (ss) later than limber_dff_1's. At
+SDC = 1 the hold is 107.3 and 51.3 ps at tt and 171.4 and 56.9 ps at ss,
 against a least clock-to-Q of 236.1 and 372.1 ps.
 
 The CLK pin takes 17.6 fF at tt (limber_dff_1: 6.4 fF), because at SDC = 0

@@ -348,7 +348,16 @@ against a least clock-to-Q of 236.1 and 372.1 ps.
 
 The CLK pin takes 17.6 fF at tt (limber_dff_1: 6.4 fF), because at SDC = 0
 it drives ``clk_m`` and ``clk_s`` through two transmission gates besides the
-clock inverter. In the extracted netlist ``clk_b`` carries 4.37 fF of
+clock inverter. The Liberty gives CLK its SDC = 0 capacitance in both modes. At
+SDC = 1 the selector's CLK side is off and the pin takes less: 10.0 fF at tt
+and 9.9 fF at ss in the characteriser's clock power trials at SDC = 1
+(``python3 -m limber.char`` at ``7e64d2e``), a figure that the Liberty does not
+carry. Because CLK reaches ``clk_m`` and ``clk_s`` through transmission gates,
+a clock driver also sees less than the Liberty figure in both modes; no bench
+of the project's own has measured how much. OpenSTA therefore gives a clock
+branch that drives limber_sdcff_1 a later arrival than it has, most at
+SDC = 1, and a clock tree balanced on the Liberty carries that difference as
+skew. In the extracted netlist ``clk_b`` carries 4.37 fF of
 capacitance to other nets, ``clk_m`` 4.05 fF, ``clk_s`` 2.63 fF and SDC
 2.82 fF (sums of the netlist's coupling capacitors on each net). Latch clocks
 driven from CLK through transmission gates, with met2 stretches on ``clk_m``

@@ -62,3 +62,14 @@ def liberty_hold(cell, when, edge="rise", i=0, j=0):
         raise ValueError(f"{len(found)} hold_rising groups with when = {when!r}")
     table = found[0].one(f"{edge}_constraint")
     return libparse.numbers(table.get("values")[0])[i][j] * 1e3
+
+
+def with_hold(deck, placeholder, hold_ps, tolerance_ps, folder):
+    """A copy of a committed deck in folder with its placeholder line set to the hold and tolerance in ps."""
+    text = Path(deck).read_text()
+    if text.count(placeholder) != 1:
+        pytest.fail(f"{Path(deck).name} should hold '{placeholder}' once")
+    folder.mkdir()
+    path = folder / Path(deck).name
+    path.write_text(text.replace(placeholder, f".param hold_at={hold_ps:.4f}p tolerance={tolerance_ps:.4f}p"))
+    return path

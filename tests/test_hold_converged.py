@@ -101,19 +101,20 @@ def test_deck_output_missing_or_garbled_fails():
         plain_deck.results(good.replace("0.09", "0.09x"), names)
 
 
+
+def test_deck_without_or_with_two_placeholders_fails(tmp_path):
+    for k, text in enumerate(("* no placeholder\n", f"{PLACEHOLDER}\n{PLACEHOLDER}\n")):
+        deck = tmp_path / f"deck_{k}.sp"
+        deck.write_text(text)
+        with pytest.raises(pytest.fail.Exception):
+            plain_deck.with_hold(deck, PLACEHOLDER, 1.0, 2.0, tmp_path / f"out_{k}")
+    deck = tmp_path / "good.sp"
+    deck.write_text(f"* deck\n{PLACEHOLDER}\n")
+    written = plain_deck.with_hold(deck, PLACEHOLDER, -38.5, 2.0, tmp_path / "out_good")
+    assert ".param hold_at=-38.5000p tolerance=2.0000p" in written.read_text()
+
+
 # RE-SIMULATION
-def deck_for(entry, hold_ps, tolerance, folder):
-    """The committed deck with the hold under test and its tolerance written in."""
-    path = ROOT / "tests/cases" / entry.deck
-    text = path.read_text()
-    if text.count(PLACEHOLDER) != 1:
-        pytest.fail(f"{path.name} should hold '{PLACEHOLDER}' once")
-    folder.mkdir()
-    written = folder / path.name
-    written.write_text(text.replace(PLACEHOLDER, f".param hold_at={hold_ps:.4f}p tolerance={tolerance:.4f}p"))
-    return written
-
-
 @pytest.mark.parametrize("name", list(ENTRIES))
 def test_liberty_hold_lies_within_the_converged_ten_percent_point(name, tmp_path):
     entry = ENTRIES[name]
@@ -123,7 +124,8 @@ def test_liberty_hold_lies_within_the_converged_ten_percent_point(name, tmp_path
     hold = plain_deck.liberty_hold(libparse.read(liberty).one("cell", entry.cell), entry.when, "rise",
                                    entry.i, entry.j)
     tolerance = tolerance_ps(hold)
-    deck = deck_for(entry, hold, tolerance, tmp_path / "source")
+    deck = plain_deck.with_hold(ROOT / "tests/cases" / entry.deck, PLACEHOLDER, hold, tolerance,
+                                tmp_path / "source")
     netlist = ROOT / f"build/extracted/{entry.cell}.spice"
     stdout, log = plain_deck.run(deck, f"build/extracted/{entry.cell}.spice", netlist, tmp_path)
     values = plain_deck.results(stdout, ("reference", "reference_end", "early_push", "late_push"))

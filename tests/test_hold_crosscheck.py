@@ -38,22 +38,11 @@ def test_liberty_hold_missing_or_repeated_fails():
         plain_deck.liberty_hold(fake_cell([("SDC", 0.010), ("SDC", 0.020)]), "SDC")
 
 
-def deck_for(hold_ps, folder):
-    """The committed deck with the hold under test and the tolerance written in."""
-    text = DECK.read_text()
-    if text.count(PLACEHOLDER) != 1:
-        pytest.fail(f"{DECK.name} should hold '{PLACEHOLDER}' once")
-    folder.mkdir()
-    path = folder / DECK.name
-    path.write_text(text.replace(PLACEHOLDER, f".param hold_at={hold_ps:.4f}p tolerance={TOLERANCE_PS}p"))
-    return path
-
-
 def test_hold_at_sdc1_matches_a_second_simulation(tmp_path):
     if not LIBERTY.is_file():
         pytest.fail(f"{LIBERTY.relative_to(ROOT)} is missing")
     hold = plain_deck.liberty_hold(libparse.read(LIBERTY).one("cell", CELL), "SDC")
-    deck = deck_for(hold, tmp_path / "source")
+    deck = plain_deck.with_hold(DECK, PLACEHOLDER, hold, TOLERANCE_PS, tmp_path / "source")
     stdout, log = plain_deck.run(deck, DECK_NETLIST, NETLIST, tmp_path)
     values = plain_deck.results(stdout, ("reference", "early_passed", "late_passed"))
     assert values["late_passed"] == 1, f"D rising {TOLERANCE_PS} ps after the {hold:.1f} ps hold fails; see {log}"

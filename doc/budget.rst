@@ -4,14 +4,24 @@ CI budget
 CI must end within 60 minutes on a 2-core machine. The table gives the plan's
 budget for each stage beside the wall time we measured for it.
 
-The whole of ``.ci/run`` took 23 min 59 s on a clean clone of main at
-``b7dc3df`` with an empty ``HOME``, under ``taskset -c 0,1`` (it printed
-``cores: 2``). Before the changes below it took 42 min 7 s at ``0e31e29``,
+The whole of ``.ci/run`` took 40 min 15 s on a clean clone of main at
+``ecd1ef6`` with an empty ``HOME``, under ``taskset -c 0,1`` (it printed
+``cores: 2``), with little else running on the machine. Since ``7e64d2e`` the
+setup, hold and pulse width trials step at 2 ps and their searches take 11
+steps (doc/characterisation.rst), which took characterisation to 911 s,
+11 s past its 15-minute line; pytest is past its 3-minute line as well. In
+that run the same unchanged trials took 13% to 27% more CPU time than at
+``b7dc3df`` (the delay tables and the SDC scan of limber_sdcff_1 at tt), and
+the library's signoff, whose checks did not change, took 1,179 s against
+839 s.
+
+It took 23 min 59 s at ``b7dc3df`` under the same conditions. Before the
+changes below it took 42 min 7 s at ``0e31e29``,
 with the datasheet and a second signoff run on four and two of the machine's
 other cores, and 32 min 50 s at ``bcc0cb3``, after the characteriser's change
-and before the benches', with less else running. The plan's aim for this
-issue was 20 minutes with the cells then built, and that is not met. Every
-stage is within its line.
+and before the benches', with less else running. Issue 18's aim of
+20 minutes with the cells then built is not met. At
+``b7dc3df`` every stage was within its line.
 
 .. list-table::
    :header-rows: 1
@@ -20,37 +30,46 @@ stage is within its line.
      - Budget on 2 cores
      - At ``0e31e29``
      - At ``b7dc3df``
+     - At ``ecd1ef6``
    * - install and tool check
      - 2 min
      - not split out
      - 3 s
+     - 2 s
    * - layout, Magic and extraction
      - 3 min
      - not split out
      - about 15 s
+     - about 12 s
    * - characterisation of the CI pair
      - 15 min
      - 765 s
      - 365 s
+     - 911 s
    * - block synthesis, place and route, GDS
      - 5 min
      - not split out
      - about 10 s
+     - about 14 s
    * - pytest
      - 3 min
      - 253 s
      - 179 s
+     - 262 s
    * - signoff on the PCells
      - 3 min
      - not split out
      - about 33 s
+     - about 34 s
    * - signoff on the library, with faults
      - 20 min
      - 1,374 s (a separate run, ``taskset -c 2,3``)
      - 839 s
+     - 1,179 s
 
 At ``b7dc3df`` the library's signoff checks took logic 86 s, arcs 514 s, spec
-577 s and faults 260 s, and the checks overlap on the two cores. Its stage
+577 s and faults 260 s, and at ``ecd1ef6`` logic 226 s, arcs 611 s, spec 842 s
+and faults 336 s; the checks overlap on the two cores. Its stage
 times come from the log and the times of the files each stage writes.
 
 Timing on this machine varies. The same trials of limber_sdcff_1's SDC scan
@@ -188,12 +207,38 @@ aim of 60 CPU-s a corner for limber_dff_1 is met (44.8 and 45.2 CPU-s at
 is not. Its tables, energy trials and SDC scan, which we left unchanged, take
 about 185 CPU-s a corner on their own.
 
+At ``ecd1ef6`` the setup, hold and pulse width trials step at 2 ps in place
+of 10 ps, and each costs four to six times as much: 2.9 to 4.3 CPU-s a trial
+for limber_sdcff_1 and 0.7 to 1.3 CPU-s for limber_dff_1. In the clean-clone run
+at ``ecd1ef6`` the trial counts stayed as above (limber_sdcff_1 444 and 442,
+limber_dff_1 150 and 152), and:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and corner
+     - Setup, hold and pulse width CPU-s
+     - Whole run CPU-s
+   * - limber_sdcff_1 tt
+     - 543.6 (196, 178, 170)
+     - 795.7
+   * - limber_sdcff_1 ss
+     - 540.4 (204, 168, 168)
+     - 773.3
+   * - limber_dff_1 tt
+     - 66.5 (24, 26, 17)
+     - 86.7
+   * - limber_dff_1 ss
+     - 75.6 (26, 31, 19)
+     - 100.3
+
 With limber_dffrs_1, limber_tdiv_1 and limber_dff_2 at limber_dff_1's rate,
 limber_sdcff_2 at limber_sdcff_1's, and the four core cells without a clock
-at about 10 CPU-s a corner each, the CI pair would take about 1,700 CPU-s,
-some 14 minutes on 2 cores at the rates of ``b7dc3df``. That is close to the
-15-minute line, and the machine's variation alone could take it past, so the
-next flip-flops need measuring as they come.
+at about 10 CPU-s a corner each, the CI pair would take about 4,000 CPU-s,
+some 34 minutes on 2 cores at the rates of ``ecd1ef6``, and the whole CI
+about 59 minutes before the signoff checks of the new cells, which add more. The constraint trials' cost has to come down before
+limber_sdcff_2 joins the CI pair: most of each trial is the quiet time before
+the clock edge and after Q settles, which a 2 ps step crosses in small steps.
 
 Spec benches
 ------------
@@ -244,7 +289,11 @@ temperature. The toggle bench runs one transient with a step of at most
 Tests
 -----
 
-pytest took 179 s at ``b7dc3df`` against 253 s at ``0e31e29``. The
-cross-check decks solve with KLU, which left their figures the same to six
+pytest took 262 s at ``ecd1ef6``, 179 s at ``b7dc3df`` and 253 s at
+``0e31e29``. At ``ecd1ef6`` it holds ``tests/test_hold_converged.py``, whose
+two decks at a 1 ps step took about 50 s together with the SDC = 1 hold
+cross-check in a run on this machine, and the tests that run the characteriser's constraint trials
+step at 2 ps. At ``b7dc3df`` the
+cross-check decks were moved to KLU, which left their figures the same to six
 digits, and the SDC = 1 hold cross-check runs D 3 ps either side of the
 Liberty hold in place of its own 12-step bisection (18 s in place of 86 s).

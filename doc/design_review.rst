@@ -15,8 +15,8 @@ Liberty on the extracted netlists.
 
 The plan was fixed as each row says. Where the part is not built yet, the fix is a
 rule that the part must follow when it is built. A row reads "open" until its test
-or run exists in the project. Rows 1, 2, 10, 11, 12, 13, 19 and 20 are covered by tests and runs that
-exist now. Rows 5, 16 and 17 are covered in part, and the rest of their coverage is
+or run exists in the project. Rows 1, 10, 11, 12, 13, 19 and 20 are covered by tests and runs that
+exist now. Rows 2, 5, 16 and 17 are covered in part, and the rest of their coverage is
 still open.
 
 .. list-table::
@@ -73,12 +73,11 @@ still open.
        answer to the last digit. The fine sweep runs only in
        ``make datasheet``. ``make bench-char`` prints the trials and CPU
        seconds of each kind of measurement with the core count, and the budget
-       note holds the measured figures. On a clean clone at ``b7dc3df`` on
-       2 cores, characterisation took 365 s and signoff on the library 839 s,
-       within the 15 and 20 minute lines, and the whole CI 24 minutes. The
-       flip-flops still to come would bring characterisation to about
-       14 minutes at these rates, so the budget note is measured again as they
-       come.
+       note holds the measured figures. On a clean clone at ``ecd1ef6`` on
+       2 cores, characterisation took 911 s, 11 s past the 15-minute line,
+       signoff on the library 1,179 s, and the whole CI 40 minutes. Open: the
+       2 ps constraint trials of row 20 cost four to six times what they did,
+       and the flip-flops still to come would bring CI to about 60 minutes.
    * - 3
      - blocking
      - The fault "delay line one stage short" patched the block RTL, while the

@@ -55,7 +55,7 @@ def run(deck, deck_netlist, netlist, folder, timeout=900):
 
 
 def liberty_hold(cell, when, edge="rise", i=0, j=0):
-    """The hold of D at grid point (CLK slew i, D slew j) under one condition, in ps; when None, of the group with no when."""
+    """The hold of D in ps at grid point (CLK slew i, D slew j) of the group whose when is when (None: no when)."""
     found = [timing for timing in cell.one("pin", "D").all("timing")
              if timing.attributes.get("timing_type") == "hold_rising" and timing.attributes.get("when") == when]
     if len(found) != 1:

@@ -1,13 +1,3 @@
-"""Liberty holds re-simulated at a converged time step, against the library's 10% push-out definition.
-
-Each deck in tests/cases is written apart from the characteriser: its own
-preamble and timing, a maximum step of 1 ps, and the clock-to-Q with D moving
-at the search's passing end as the reference. D rises the tolerance before
-and after the Liberty hold. The hold lies within the tolerance of the 10%
-push-out point when the later run pushes out by at most 10% and the earlier
-one by more (or does not keep Q).
-"""
-
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,7 +8,7 @@ from limber import libparse
 
 ROOT = Path(__file__).resolve().parents[1]
 PUSH_OUT = 0.10
-# The specification's bound on a Liberty figure against its re-simulation.
+# allowed error of a Liberty figure against its re-simulation
 SHARE = 0.05
 FLOOR_PS = 2.0
 PLACEHOLDER = ".param hold_at=0 tolerance=2p"
@@ -101,7 +91,6 @@ def test_deck_output_missing_or_garbled_fails():
         plain_deck.results(good.replace("0.09", "0.09x"), names)
 
 
-
 def test_deck_without_or_with_two_placeholders_fails(tmp_path):
     for k, text in enumerate(("* no placeholder\n", f"{PLACEHOLDER}\n{PLACEHOLDER}\n")):
         deck = tmp_path / f"deck_{k}.sp"
@@ -115,6 +104,9 @@ def test_deck_without_or_with_two_placeholders_fails(tmp_path):
 
 
 # RE-SIMULATION
+# D rises the tolerance before and after the Liberty hold, in a deck written apart from the
+# characteriser at a 1 ps step. The hold is within the tolerance of the 10% point when the
+# later run pushes out by at most 10% and the earlier one by more.
 @pytest.mark.parametrize("name", list(ENTRIES))
 def test_liberty_hold_lies_within_the_converged_ten_percent_point(name, tmp_path):
     entry = ENTRIES[name]

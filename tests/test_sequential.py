@@ -492,7 +492,6 @@ def test_trial_needs_every_input():
         sequential.deck(cell, corners.Corner("tt_025C_1v80", "tt", 1.8, 25), "x.spice", ["CLK", "D", "Q"], [trial])
 
 
-
 def test_constraint_and_pulse_trials_step_at_2_ps_and_the_deck_runs_them_so():
     cell = describe.make_cell("ff", {"inputs": ["CLK", "D"], "outputs": {"Q": "IQ"},
                                      "ff": {"clocked_on": "CLK", "next_state": "D"}, "max_load_pf": 0.1})

@@ -41,8 +41,8 @@ Vclk clk 0 PWL(0 0 0.2n 0 {0.2n+clock_ramp} {vdd} 1.0n {vdd} {1.0n+clock_ramp} 0
 Vd d 0 PWL(0 0 1 0)
 Vsdc sdc 0 0
 
-* A maximum step of 1 ps with reltol 1e-4 gave push-outs within 0.01% of
-* those at 0.25 ps with reltol 1e-5 at 13.0 and 15.5 ps.
+* A maximum step of 1 ps with reltol 1e-4 gave push-outs within 0.01
+* percentage points of those at 0.25 ps with reltol 1e-5 at 13.0 and 15.5 ps.
 .option method=gear reltol=1e-4 klu
 
 .control
